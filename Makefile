@@ -1,0 +1,41 @@
+# Amrift: make lock (the whole transistor loop at typical, and its lock-transient plot) and
+# make test (the sign-off run). Both set up what they use: a venv with the pip packages, and the
+# apt packages where missing (tools/setup.sh).
+SHELL := /bin/bash
+CONFIG := signoff/amrift.toml
+TT := tt_025C_1v80
+VENV := .venv
+PY := $(VENV)/bin/python
+
+.PHONY: all setup lock test behav switch-up switchwin clean
+all: test
+
+$(VENV)/.done: tools/setup.sh tools/requirements.txt
+	bash tools/setup.sh
+	touch $@
+setup: $(VENV)/.done
+
+# The main job: the whole transistor loop at typical from both starts (row lock_typical), and the
+# plot of the lock transient in doc/.
+lock: setup
+	signoff sim $(CONFIG) loop --corner $(TT) | tee build/lock.out
+	$(PY) model/plot_lock.py build/signoff/amrift/spec/loop doc/lock_transient.png
+
+# The sign-off run; SIGNOFF OPEN (all that failed is pending) exits 0, FAIL and ERROR do not.
+test: setup
+	@echo "== pending (signoff/pending) =="; cat signoff/pending; echo
+	signoff run $(CONFIG)
+	@echo "== pending (signoff/pending) =="; cat signoff/pending
+
+# The behavioural loop, the reference each swap is checked against, at typical from both starts.
+behav:
+	benches/unit.sh benches/loop_behav.sp $(TT) build/behav/plus start=0.3 | grep -E '^err'
+	benches/unit.sh benches/loop_behav.sp $(TT) build/behav/minus start=-0.3 | grep -E '^err'
+
+# Design review DR-1: the whole loop switched 2.5 -> 1 (N 5 -> 8) at typical.
+switch-up:
+	benches/unit.sh benches/loop.sp $(TT) build/switch-up na=5 ea=31 nb=8 eb=136 facb=1 \
+	  | grep -Ev '^(t[a-z0-9]* |dnmax|vcm|cycle_err)'
+
+clean:
+	rm -rf build
