@@ -19,7 +19,7 @@ setup: $(VENV)/.done
 # plot of the lock transient in doc/.
 lock: setup
 	signoff sim $(CONFIG) loop --corner $(TT) | tee build/lock.out
-	$(PY) model/plot_lock.py build/signoff/amrift/spec/loop doc/lock_transient.png
+	$(PY) model/plot_lock.py build/signoff/amrift.sim.loop/spec/loop doc/lock_transient.png
 
 # The sign-off run; SIGNOFF OPEN (all that failed is pending) exits 0, FAIL and ERROR do not.
 test: setup

@@ -9,7 +9,8 @@ Amrift loop bench: the whole transistor loop, band search, start at (1 + start)*
 *    bits on the sign of (N-stage delay - T) with vctrl held at VDD/2 (the open-loop form of the
 *    logic's sign of vctrl - vmid after a settle); the code kept is the one of the last pair whose
 *    delay is nearer T. Each trial is a short run with two reference edges: the first applies the
-*    code, the second is timed from refd to fb.
+*    code, the second is timed from refd to fb; a trial stops 8 ns + N*1.3 ns in, past the
+*    slowest code's edge.
 * 2. Start: with the N = 8 code, vctrl (held through a switch) is found by the secant method so
 *    that the 8-stage delay is (1 + start)*T, within 0.5 % of T.
 * 3. The run: factor (mask ea, N = na) applied at edge 6 = cycle 0 with vctrl held, vctrl released
@@ -18,8 +19,9 @@ Amrift loop bench: the whole transistor loop, band search, start at (1 + start)*
 *    run to cycle 45 (edge 51).
 * Figures: err15_pct, err45_pct (|d - T| / T for the edge that reaches the PFD at cycle 15 or 45,
 * d timed from its own refd edge to fb, so that a switch at cycle 15 does not move it), min_pulse_pct
-* (shortest clk_out high or low time that begins after the applied switch, up to cycle 45, over the
-* new period T/facb), false_lock, and per cycle cycle_err_pct_K (design review DR-5); dn_late
+* (shortest clk_out high or low time that begins after the applied switch, from the output edge of
+* the tap-8 edge that closes the switching period, up to cycle 45, over the new period T/facb),
+* false_lock, and per cycle cycle_err_pct_K (design review DR-5); dn_late
 * (1 if the PFD's dn is set between T/2 + 150 ps after the switch and the first t4 capture; DR-1).
 * Defaults: factor 4 -> 2.5. make switch-up runs 2.5 -> 1 (na=5 ea=31 nb=8 eb=136 facb=1).
 .include $ROOT/cells/amrift.spice
@@ -89,6 +91,11 @@ Vf vf 0 {vf}
 Vhold hold 0 PWL(0 {vdd} {trel} {vdd} {trel+tx} 0)
 Sf vctrl vf hold 0 swhold
 .model swhold sw vt={vdd/2} vh=0 ron=1 roff=1e12
+* the combiner's toggle flop is symmetric: start its slave node low, as a real one resolves
+.ic v(xdut.xcomb.y)=0
+* KLU: the same figures, several times faster than the default solver here on this many devices
+* (bypass=1 is not used: it let the operating point of the whole loop settle on a wrong state)
+.options method=trap klu
 
 .control
 set noaskquit
@@ -120,6 +127,8 @@ let tprev = 0
 let minp = 0
 let npulse = 0
 let tsw = 0
+let tss = 0
+let da = 0
 let tend = 0
 * ---- the bench's numbers ----
 alterparam srch=1
@@ -141,11 +150,12 @@ while nidx < 2
   alterparam vf=$&vhalf
   let const.dcode = vector(16)*0
   let const.code = 0
+  let const.tss = 8e-9 + nn*1.3e-9
   foreach bit 8 4 2 1
     let const.try = code + $bit
     alterparam ca=$&try
     reset
-    tran 10p 18n 0 25p
+    tran 10p $&tss 0 25p
     meas tran tsr when v(xdut.refd)=$&vhalf rise=2
     meas tran tsf when v(xdut.fb)=$&vhalf rise=2
     let const.dcode[try] = tsf - tsr
@@ -159,7 +169,7 @@ while nidx < 2
     if dcode[up] = 0
       alterparam ca=$&up
       reset
-      tran 10p 18n 0 25p
+      tran 10p $&tss 0 25p
       meas tran tsr when v(xdut.refd)=$&vhalf rise=2
       meas tran tsf when v(xdut.fb)=$&vhalf rise=2
       let const.dcode[up] = tsf - tsr
@@ -171,6 +181,7 @@ while nidx < 2
   let const.codes[nidx] = code
   let dsel = dcode[code]*1e12
   if nidx = 0
+    let const.da = dcode[code]
     echo "band_code_a = $&code"
     echo "band_delay_a_ps = $&dsel"
   else
@@ -185,22 +196,22 @@ let cb0 = codes[1]
 alterparam ns=$&nav
 alterparam ca=$&ca0
 let const.target = (1 + startv)*T
+* first point: the band search's own trial at VDD/2; first step with the planned gain, 4 ns/V
+let const.v0 = vhalf
+let const.d0 = da
 let const.v1 = vhalf - startv*T/4e-9
+let const.tss = 8e-9 + 2*T
 while it < 6
   alterparam vf=$&v1
   reset
-  tran 10p 18n 0 25p
+  tran 10p $&tss 0 25p
   meas tran tsr when v(xdut.refd)=$&vhalf rise=2
   meas tran tsf when v(xdut.fb)=$&vhalf rise=2
   let const.d1 = tsf - tsr
   if abs(d1 - target) < 0.005*T
     break
   end
-  if it = 0
-    let const.vn = v1 + (target - d1)/(-4e-9)
-  else
-    let const.vn = v1 + (target - d1)*(v1 - v0)/(d1 - d0)
-  end
+  let const.vn = v1 + (target - d1)*(v1 - v0)/(d1 - d0)
   let const.v0 = v1
   let const.d0 = d1
   let const.v1 = max(0.1, min(1.7, vn))
@@ -240,9 +251,18 @@ while k <= 45
 end
 echo "err15_pct = $&err15"
 echo "err45_pct = $&err45"
-* shortest output high or low time that begins after the switch (edge 22), up to cycle 45
+* shortest output high or low time that begins after the switch, up to cycle 45. The switch is
+* applied on edge 22 (t0); the line's taps carry cell 0's delay, so the line's own t0 is the tap-8
+* edge of the period that ends there (at t0 + cell 0), which the architecture's switch sequence puts
+* at t0. Half-periods are counted from the output edge that tap 8 makes: the first is tap 8 to the
+* new tap 2 (design review DR-2); the one before it, tap 7 to tap 8, is the old factor's.
 let const.tsw = 22*T
 let const.tend = 51*T
+let tw8 = tsw - 0.25*T
+meas tran t8sw when v(xdut.t8)=$&vhalf rise=1 td=$&tw8
+let t8c = (t8sw - tsw)*1e12
+echo "switch_tap8_after_t0_ps = $&t8c"
+let const.tsw = t8sw
 meas tran tc when v(clk_out)=$&vhalf cross=1 td=$&tsw
 let const.tprev = tc
 let const.minp = 1
@@ -275,9 +295,9 @@ if vcpp < 5
 end
 echo "false_lock = $&fl"
 * design review DR-1: is dn set between T/2 after the switch and the first t4 capture after it
-meas tran tt4 when v(xdut.t4)=$&vhalf rise=1 td=$&tsw
-* (from T/2 + 150 ps: the force, released by the ref falling edge, takes that long to leave dn)
-let th = tsw + 0.5*T + 150e-12
+let t0 = 22*T
+meas tran tt4 when v(xdut.t4)=$&vhalf rise=1 td=$&t0
+let th = t0 + 0.5*T + 150e-12
 let dnl = 0
 if tt4 > th
   meas tran dnmax max v(xdut.dn) from=$&th to=$&tt4

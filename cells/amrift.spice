@@ -2,7 +2,8 @@
 * It wires the blocks of the Amrift architecture's block diagram. The blocks' own files are
 * .included here so that a deck run by hand finds them; signoff swaps in its copies of the listed
 * leaf cells. lockdet samples refd (cell 0 and the dummy mux), so that its taps and its sampled
-* edge carry the same cell-0 delay. The only devices here are the six of weak = fup OR fdn for the pump.
+* edge carry the same cell-0 delay. The only devices here are the six of weak = upper OR lower for
+* the pump and the two of a dummy load on fb.
 * Ports: ref_in (reference, rail to rail), clk_out (into the clock-tree root), clkl (to the logic),
 * band b0..b3, sel s5..s8, enables e1..e8, sw_req, retime_rn, vctrl_rst, bias_pd (from the logic),
 * hi mid lo (window comparator, to the logic), vctrl (analog test port), supplies.
@@ -38,12 +39,18 @@ Xcp rup rupb rdn rdnb weak icp ibc vctrl_rst vmid qs5 qs6 qs7 qs8 vctrl vdd vss 
 Xwin vctrl ibw hi mid lo vmid vdd vss wincmp
 Xcomb t1 t2 t3 t4 t5 t6 t7 t8 qe1 qe2 qe3 qe4 qe5 qe6 qe7 qe8 cout vdd vss combiner
 Xob cout clk_out vdd vss outbuf
-* weak = fup OR fdn (NOR2 + inverter): minimum devices, it switches once per factor change and
-* drives only the pump's weak input (a few fF).
-XMw1 weakb fup vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMw2 weakb fdn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XMw3 wx fup vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XMw4 weakb fdn wx vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* fb carries a copy of lockdet's D input (its input inverter, n 0.42 / p 1 um, source and drain
+* on their own rails) so that refd and fb see equal loads at the pfd (design review DR-7)
+XMdn vss fb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMdp vdd fb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* weak = upper OR lower (NOR2 + inverter): the pump drives at I_cp/4 without boost whenever the
+* lock detector forces it, from swdet's fup/fdn (a switch) or from its own upper/lower regions
+* (pull-in). At full current a force held for a whole period moves vctrl by about 0.44 V, 35 % of T
+* (doc/failures.md). Minimum devices: it drives only the pump's weak input (2.6 fF).
+XMw1 weakb upper vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMw2 weakb lower vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMw3 wx upper vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XMw4 weakb lower wx vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XMw5 weak weakb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMw6 weak weakb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
 .ends amrift

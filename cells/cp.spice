@@ -1,0 +1,207 @@
+* cp: replica-biased current-steering charge pump into the 3 pF loop capacitor (cap_mim_m3_1, vctrl to vss).
+* Source and sink are banks of equal fingers (one finger = I_icp/4) mirrored from the diode pfet on
+* icp; each steers its current either to vctrl (rupb low / rdn high) or to the dummy node vrep, which
+* a unity-gain amplifier (biased from ibc) holds at vctrl (within 22 mV over the window at all three
+* corners): the fingers keep their drain voltage whichever way they steer, so no charge is shared
+* when a switch closes, and up and dn stay matched (within 1.5 % at tt, 5 % at ss, over 0.7 to 1.1 V).
+* Main current I_cp = 7·k_N·I_icp: 25 fingers, plus three one-finger legs steered in by sel
+* (thermometer: s8 3, s7 2, s6 1, s5 0): k_N = 28, 27, 26, 25 / 28 = 1, 0.964, 0.929, 0.893
+* (retune by finger count). Boost: I_cp/2 more (at s8) straight to vctrl while rup (rdnb) and its
+* delayed copy (275 ps at tt) both say the pulse is on. weak: the 18 strong fingers and the k_N legs
+* go to vrep, only the 7 core fingers pump (I_cp/4), no boost. rst: every finger off at its supply
+* switch; the amplifier follows vmid and drives vctrl through a switch.
+* The diodes carry always-on copies of the fingers' supply switches, so their drop (~20 mV) cancels in
+* the mirror ratio, and replicas of the steering switches, so that diodes and fingers see equal VDS.
+* Unit pfet finger W 3 L 1: 6.25 uA at gm/ID ~8 (doc/tables.md: 1.92 uA/um, |VGS| 1.21 V, gm/gds 264),
+* Vdsat ~0.25 V, fits VDD − vctrl ≥ 0.61 V at ss. Unit nfet finger W 1 L 1: gm/ID ~8.5 (7.15 uA/um
+* at gm/ID 8, |VGS| 0.83 V, gm/gds 108). L = 1 for matching and output resistance over the window.
+* s5 needs no device (the 25-finger base); the port is kept for the architecture's interface.
+.subckt cp rup rupb rdn rdnb weak icp ibc rst vmid s5 s6 s7 s8 vctrl vdd vss
+* ---------------- bias: mirrors from icp ----------------
+* diode on icp, 4 fingers: I_icp = 15 to 40 uA gives 3.8 to 10 uA a finger (gm/ID ~10 to 6).
+* Its drain reaches icp through XMpdr, a replica of the steering pfet at the same current density
+* (W 12 x 4/28, gate at 0): the diode's drain then sits where the bank's node ps sits (~1.25 V), so
+* the diode and the bank fingers see the same VSD. Without it the diode had 0.7 V more VSD and the
+* up current was 2 % (tt) to 5 % (ss) under the dn current.
+XMpsd pdd vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=4
+XMpd pdr icp pdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4
+XMpdr icp vss pdr vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.71
+* copy of I_icp (4 fingers, with the same replica) into the nfet diode vbn (4 fingers) that sets the
+* sink bank
+XMpsc pcc vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=4
+XMpc pcr icp pcc vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4
+XMpcr vbn vss pcr vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.71
+* the nfet diode reaches vbn through XMndr, a replica of the nfet steering switch at the same current
+* density (W 10 x 4/28, gate at vdd, in triode like the switch): its VDS (~0.7 V) then lies inside the
+* range of the sink fingers' (0.64 to 0.80 V over the window) instead of above it (0.83 V)
+XMndr vbn vdd ndr vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.43
+XMnd ndr vbn nnd vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=4
+XMnsd nnd vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=4
+* ---------------- source bank (pfet fingers W 3 L 1; supply-side switch 1.5 um a finger) ----------
+* The supply-side switches open only in rst. weak and sel never switch a finger off: they steer it
+* to vrep instead (mode pairs below), so every finger keeps its bias and the shared gate icp is not
+* kicked: switching 18 fingers off at the supply side when weak rose pulled icp down 100 mV and made
+* the weak current 2.5x too large for several ns.
+* core, 7 fingers, always to ps (the weak current, I_cp/4)
+XMps1 pc1 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10.5 nf=7
+XMp1 ps icp pc1 vdd sky130_fd_pr__pfet_01v8 L=1 W=21 nf=7
+* strong, 18 fingers: to ps when act, to vrep when weak or rst (mode pair W 16: ~50 mV at 180 uA)
+XMps2 pc2 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=27 nf=18
+XMp2 pst icp pc2 vdd sky130_fd_pr__pfet_01v8 L=1 W=54 nf=18
+XMpm1 ps actb pst vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16
+XMpm2 vrep act pst vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16
+* k_N legs, one finger each, thermometer: A with s6, s7 or s8; B with s7 or s8; C with s8
+XMps3 pc3 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5
+XMp3 pla icp pc3 vdd sky130_fd_pr__pfet_01v8 L=1 W=3
+XMpm3 ps ena_b pla vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMpm4 vrep ena pla vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMps4 pc4 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5
+XMp4 plb icp pc4 vdd sky130_fd_pr__pfet_01v8 L=1 W=3
+XMpm5 ps enb_b plb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMpm6 vrep enb plb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMps5 pc5 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5
+XMp5 plc icp pc5 vdd sky130_fd_pr__pfet_01v8 L=1 W=3
+XMpm7 ps enc_b plc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMpm8 vrep enc plc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+* steering pair: pfet L 0.15 W 12: in triode with its gate at 0 it drops ~0.14 V at 280 uA (I_icp
+* 40 uA), which leaves the source fingers saturated at vctrl 1.1 V at ss (W 6 dropped 0.29 V and the
+* up current fell 17 % there); its gate (12.6 fF) equals the nfet pair's (W 10, 12.7 fF)
+XMpo vctrl rupb ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12
+XMpr vrep rup ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12
+* boost, I_cp/2: the drain switch pbst connects it to vctrl (pbst stays high when weak or rst).
+* Its device is L 0.3 (gate area 0.1 of 14 unit fingers): with 14 unit fingers the gate charge it
+* traded with icp at each drain switching moved icp by 34 mV (+27 % on every leg for ns); now 3 mV.
+* Its ratio is set by W (measured +49 to +50 % at tt)
+XMps6 pc6 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=21 nf=14
+XMp6 pb6 icp pc6 vdd sky130_fd_pr__pfet_01v8 L=0.3 W=7.8 nf=2
+XMpb vctrl pbst pb6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4
+* ---------------- sink bank (nfet fingers W 1 L 1; supply-side switch 0.5 um a finger) ------------
+XMns1 nc1 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=7
+XMn1 ns vbn nc1 vss sky130_fd_pr__nfet_01v8 L=1 W=7 nf=7
+XMns2 nc2 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=18
+XMn2 nst vbn nc2 vss sky130_fd_pr__nfet_01v8 L=1 W=18 nf=18
+XMnm1 ns act nst vss sky130_fd_pr__nfet_01v8 L=0.15 W=8
+XMnm2 vrep actb nst vss sky130_fd_pr__nfet_01v8 L=0.15 W=8
+XMns3 nc3 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+XMn3 nla vbn nc3 vss sky130_fd_pr__nfet_01v8 L=1 W=1
+XMnm3 ns ena nla vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+XMnm4 vrep ena_b nla vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+XMns4 nc4 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+XMn4 nlb vbn nc4 vss sky130_fd_pr__nfet_01v8 L=1 W=1
+XMnm5 ns enb nlb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+XMnm6 vrep enb_b nlb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+XMns5 nc5 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+XMn5 nlc vbn nc5 vss sky130_fd_pr__nfet_01v8 L=1 W=1
+XMnm7 ns enc nlc vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+XMnm8 vrep enc_b nlc vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+* steering pair: nfet L 0.15 W 10 (VGS ≥ 0.7 V at vctrl 1.1 V; sized for equal gate load with the pfets)
+XMno vctrl rdn ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=10
+XMnr vrep rdnb ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=10
+XMns6 nc6 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=14
+XMn6 nb6 vbn nc6 vss sky130_fd_pr__nfet_01v8 L=0.3 W=6.45 nf=2
+XMnb vctrl nbst nb6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2
+* ---------------- loop capacitor: 2 x 1.5 pF MIM (2 fF/um2), vctrl to vss ----------------
+XC1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25
+* ---------------- replica amplifier: vrep follows vctrl (vmid in rst) ----------------
+* ibc diode (10 uA, gm/ID ~8 at W 5 L 1) and its copy into the nfet diode vbt (10 uA, W 1.4 L 1)
+XMbd ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5
+XMbc vbt ibc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5
+XMbn vbt vbt vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.4
+* tail 40 uA (4x): the amplifier must return vrep after a one-sided pulse, when 175 uA of the idle
+* branch went into or out of vrep (at 10 uA vrep fell to 0.1 V in a 2 ns pulse and took 10 ns to
+* recover); in rst it charges vctrl from 0 V to vmid - 10 mV in 138 ns (tt)
+XMt1 tail vbt vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=4
+* input pair: 20 uA each at ~0.5 uA/um (gm/ID ~18, W 40 L 1): weak inversion keeps VGS ~0.6 V, so
+* vrep still follows at vctrl 0.667 V (ss window bottom) within 6 mV
+XMi1 oa inp tail vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4
+XMi2 vrep vrep tail vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4
+* pfet mirror load (W 10 L 1: 2 uA/um, gm/ID ~7.5; its pole ~250 MHz, above the ~60 MHz unity gain
+* of gm 0.36 mS into 1 pF)
+XMl1 oa oa vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2
+XMl2 vrep oa vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2
+* vrep hold capacitor 1 pF: a one-sided 500 ps pulse of 175 uA moves it by ~65 mV
+XCr vrep vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+* input select: vctrl normally, vmid in rst (transmission gates; no DC load on vmid)
+XMg1 inp rstb vctrl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMg2 inp rst vctrl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMg3 inp rst vmid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMg4 inp rstb vmid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+* rst: vrep drives vctrl (transmission gate W 4 / 8: ~300 ohm against 3 pF)
+XMg5 vctrl rst vrep vss sky130_fd_pr__nfet_01v8 L=0.15 W=4
+XMg6 vctrl rstb vrep vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8
+* ---------------- static control logic (minimum gates; they switch once per factor change) ----------------
+* rstb = not rst; act = NOR(weak, rst) (strong fingers and k_N legs to ps); actb = not act
+XMc1 rstb rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc2 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMc3 act weak vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc4 act rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc5 acx weak vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XMc6 act rst acx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XMc7 actb act vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc8 actb act vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+* leg enables (thermometer from the one-hot sel, each with its complement):
+* ena = act AND (s6 OR s7 OR s8), enb = act AND (s7 OR s8), enc = act AND s8
+XMc9 z3a s6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc10 z3a s7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc11 z3a s8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc12 z3x s6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
+XMc13 z3y s7 z3x vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
+XMc14 z3a s8 z3y vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
+XMc15 ena z3a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc16 ena actb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc17 enax z3a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XMc18 ena actb enax vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XMc19 ena_b ena vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc20 ena_b ena vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMc21 z2b s7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc22 z2b s8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc23 z2x s7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XMc24 z2b s8 z2x vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XMc25 enb z2b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc26 enb actb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc27 enbx z2b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XMc28 enb actb enbx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XMc29 enb_b enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc30 enb_b enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMc31 s8b s8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc32 s8b s8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMc33 enc s8b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc34 enc actb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc35 encx s8b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XMc36 enc actb encx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XMc37 enc_b enc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMc38 enc_b enc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+* ---------------- boost timing ----------------
+* delay of rup (and of rdnb): four slow inverters, L 0.3; rup to boost on 275 ps at tt, 370 ss, 205 ff
+XMu1 ud1 rup vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
+XMu2 ud1 rup vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1
+XMu3 ud2 ud1 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
+XMu4 ud2 ud1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1
+XMu5 ud3 ud2 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
+XMu6 ud3 ud2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1
+XMu7 rupd ud3 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
+XMu8 rupd ud3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1
+* pbst = NAND3(rup, rupd, act): low (boost on) while the up pulse has lasted over the delay
+XMu9 pbst rup vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMu10 pbst rupd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMu11 pbst act vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMu12 pbst rup pb1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26
+XMu13 pb1 rupd pb2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26
+XMu14 pb2 act vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26
+XMd1 dd1 rdnb vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
+XMd2 dd1 rdnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1
+XMd3 dd2 dd1 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
+XMd4 dd2 dd1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1
+XMd5 dd3 dd2 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
+XMd6 dd3 dd2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1
+XMd7 rdnbd dd3 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
+XMd8 rdnbd dd3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1
+* nbst = NOR3(rdnb, rdnbd, actb): high (boost on) while the dn pulse has lasted over the delay
+XMd9 nbst rdnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMd10 nbst rdnbd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMd11 nbst actb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMd12 nb1 rdnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
+XMd13 nb2 rdnbd nb1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
+XMd14 nbst actb nb2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
+.ends cp

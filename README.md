@@ -1,0 +1,63 @@
+# Amrift
+
+Amrift is a DLL-based clock multiplier IP for SKY130 at 1.8 V. It takes a 200 MHz reference and
+gives 100 to 800 MHz (factors 0.5 to 4 in half steps) into a 100 fF clock-tree root, switched on the
+fly by a power manager. The delay line locks to one reference period with 8, 7, 6 or 5 stages as
+feedback, and a pulse-toggle edge combiner toggles on evenly spaced taps. Its feedback switching
+detector forces a three-state lock detector on each change of stage count, so that a switch never
+lands in harmonic or stuck lock, with one PFD and one pump.
+
+```
+ ref_in ─► refrx ─► cell 0 ─┬─► vcdl: dcell 1 … 8 (+ load cell 9) ─► t1 … t8 ──► combiner ─► outbuf ─► clk_out
+           │        (dcell  ├─► dummy fbmux ─ refd ─┐   │ band[3:0]      │ taps        ▲ en[8:1]      (100 fF)
+           │        output) │                       │   │                ▼             │
+           │                │   lockdet D ◄─ refd   │   │   fbmux (sel) ─ fb ─┐        │
+           │                                        ▼   │                     ▼        │
+           │  swdet ─ fup/fdn ─► lockdet ─ upper/lower ─► pfd (blank) ─► reshaper ─► cp ─► vctrl (MIM)
+           │    ▲ sel                                                    ▲ icp, weak │
+           │    │                                                lbias ◄─┘ ◄─────────┤
+           │  retime: bank A (band, sel, en[4:1]) on ref ↑; bank B (en[8:5]) on t4 ↑  │
+           │    ▲ sw_req, band, sel, en                          wincmp ◄─────────────┘ hi/mid/lo
+           └─ clkl ─► logic (SystemVerilog, clk_ref/4 = 50 MHz) ◄──────────────────────── hi/mid/lo
+ bias (beta multiplier on res_high_po) ─► lbias, cp, wincmp
+```
+
+## Results
+
+RESULTS
+
+## Commands
+
+- `make lock`: the main job. The whole transistor loop at typical from both starts (row
+  lock_typical, bench `loop`), and the plot of its lock transient, `doc/lock_transient.png`.
+- `make test`: the test command. `signoff run signoff/amrift.toml`, then the list of open items
+  (`signoff/pending`). It passes on SIGNOFF OPEN (everything that failed is on the pending list).
+
+Both set up what they use on a fresh machine (`tools/setup.sh`: Debian packages where missing, and a
+venv `.venv` with the pip packages of `tools/requirements.txt`). Other targets: `make behav` (the
+behavioural loop), `make switch-up` (design review DR-1: the whole loop switched 2.5 -> 1).
+
+The project needs `signoff`, the sign-off command on this machine's PATH. It builds nothing; it
+judges what the project built against the specification's locked limits
+(`signoff/amrift.limits.toml`, an equal copy of the lock). Only a last line of **SIGNOFF PASS** is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Layout of the project
+
+- `cells/`: one transistor block a file (hand-written SPICE subcircuits, with the reason for each
+  size beside the device); `cells/amrift.spice` is the top assembly that the decks include.
+  `doc/interfaces.md` holds the project's port conventions.
+- `benches/`: plain ngspice decks. `loop.sp` and `switchwin.sp` are benches of the sign-off
+  configuration; `benches/unit/` holds each block's own bench, run by hand with
+  `benches/unit.sh DECK CORNER RUNDIR`; `loop_behav.sp` is the behavioural loop, and
+  `benches/behav/` the behavioural stand-ins that closed the loop before the transistor blocks
+  existed (`benches/swap.py` runs the loop with any set of blocks on transistors).
+- `model/`: `corner.py` (a corner's model header for hand runs), `tables.py` (the gm/ID and delay
+  tables, `doc/tables.md`, from `benches/gmid.sp` and `benches/delay.sp`), `plot_lock.py`.
+- `signoff/`: the configuration `amrift.toml`, the locked limits and the pending list.
+- `doc/`: `review.md` (each design-review finding, its test and status), `design_review.rst` (the
+  second review's cases), `failures.md` (each design failure, cause and fix), `tables.md`.
+
+## Bench times
+
+BENCHTIMES

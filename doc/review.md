@@ -1,0 +1,27 @@
+# Amrift review table
+
+Each finding of the Amrift design review (the plan's review, findings DR-1 to DR-15) and of the
+second review of the plan (cases 1 to 3; see "Second design review" in doc/design_review.rst), with
+the test or run that covers it in this project and its status. "Pending" names the part of the work
+that will do it; the same items stand in `signoff/pending`.
+
+| finding | what it guards | test or run here | status |
+|---|---|---|---|
+| DR-1 stale edges when N rises | retime bank B on t4, blank holds the PFD | `make switch-up` (loop bench, 2.5 -> 1 at tt): shortest half-period and dn_late | FILL |
+| DR-2 short tap-1 half-period when N falls | en1 held low until the t4 capture | loop bench (switch_min_pulse, 3 corners); `benches/switchwin.sp` sweeps t_a 100 to 500 ps | FILL |
+| DR-3 tap-N_old pulse cut at the early end | en[8:5] in bank B | `benches/switchwin.sp` at ff (shortest toggle-flop pulse) | FILL |
+| DR-4 stored bands lock anywhere in the window | search stores the code next to vmid; weak force; hop | model with the logic, 56 changes at 3 corners, cocotb | pending: model and logic not built |
+| DR-5 no floor on loop gain | large-error gain >= 0.19 at ss | loop bench prints the error at every cycle (cycle_err_pct_K); model slopes | FILL |
+| DR-6 beta changes with N | k_N by sel in the pump | model bandwidth per N | pending: model not built (k_N built into cp) |
+| DR-7 multiplexer path mismatch | cell 0 drives the dummy mux with tap-equal loads | whole loop locked at 3.5, 3, 2.5 against the spe bench | pending: spe bench not built |
+| DR-8 unequal tap loads | dummy loads, cell 0, load cell 9 | taps bench (systematic part apart) | pending: taps bench not built |
+| DR-9 model without reference input | reference edges as the model's stimulus | compare bench at tt | pending: model not built |
+| DR-10 band cover ignored corners | fast end <= 470 ps at ss, slow end >= 1170 ps at ff | line block bench at 3 corners (`benches/unit/line.sp`); line bench later | FILL |
+| DR-11 factor write during a switch | capture once per request | cocotb writes every tick; transistor deck 4 -> 2.5 -> 4 | pending: logic not built |
+| DR-12 retime had no reset | rn resets sel = 8, en = 0, band = mid | retime block bench; power-up run; cocotb reset | FILL |
+| DR-13 reference duty assumed 50 % | regions hold at 45 to 55 % duty | lockdet block bench regions at 45, 50, 55 %; line bench later | FILL |
+| DR-14 relock latency | decode off the synchroniser | model relock_ns | pending: model and logic not built |
+| DR-15 CI time near its limit | per-bench CPU budget | each bench's time in the README | FILL |
+| second review, case 1 | 2 T taken for lock at 55 % duty | band search from the fastest code; model decodes sampled taps | pending: logic and model not built (rule in doc/design_review.rst) |
+| second review, case 2 | switch settling outside the window | 32-tick timeout after every switch, hop, then lol | pending: logic not built (rule in doc/design_review.rst) |
+| second review, case 3 | blanking only fb leaves up set | pfd: blank holds both flops cleared; loop bench | FILL |
