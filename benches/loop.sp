@@ -11,8 +11,8 @@ Amrift loop bench: the whole transistor loop, band search, start at (1 + start)*
 *    delay is nearer T. Each trial is a short run with two reference edges: the first applies the
 *    code, the second is timed from refd to fb; a trial stops 8 ns + N*1.3 ns in, past the
 *    slowest code's edge.
-* 2. Start: with the N = 8 code, vctrl (held through a switch) is found by the secant method so
-*    that the 8-stage delay is (1 + start)*T, within 0.5 % of T.
+* 2. Start: with the N = na code, vctrl (held through a switch) is found by bisection so that the
+*    N-stage delay is (1 + start)*T, within 1 % of T.
 * 3. The run: factor (mask ea, N = na) applied at edge 6 = cycle 0 with vctrl held, vctrl released
 *    0.5 ns later, once blank holds the PFD; reference edge 6 + c is cycle c. The factor (mask eb,
 *    N = nb) is requested at cycle 15 (sw_req at tick 21, edge 21) and applied at the next edge;
@@ -120,6 +120,8 @@ let d0 = 0
 let v1 = 0
 let d1 = 0
 let vn = 0
+let vbest = 0
+let dbest = 0
 let it = 0
 let err15 = 0
 let err45 = 0
@@ -156,9 +158,18 @@ while nidx < 2
     alterparam ca=$&try
     reset
     tran 10p $&tss 0 25p
+    let tsr = 0
+    let tsf = 0
     meas tran tsr when v(xdut.refd)=$&vhalf rise=2
     meas tran tsf when v(xdut.fb)=$&vhalf rise=2
-    let const.dcode[try] = tsf - tsr
+    if tsr = 0
+      echo "Error: refd did not rise twice in a band-search trial"
+    end
+* an fb edge that has not come by the trial's end: slower than the slowest code meant, too slow
+    let const.dcode[try] = 10*T
+    if tsf > tsr
+      let const.dcode[try] = tsf - tsr
+    end
     if dcode[try] > T
       let const.code = try
     end
@@ -170,9 +181,17 @@ while nidx < 2
       alterparam ca=$&up
       reset
       tran 10p $&tss 0 25p
+      let tsr = 0
+      let tsf = 0
       meas tran tsr when v(xdut.refd)=$&vhalf rise=2
       meas tran tsf when v(xdut.fb)=$&vhalf rise=2
-      let const.dcode[up] = tsf - tsr
+      if tsr = 0
+        echo "Error: refd did not rise twice in a band-search trial"
+      end
+      let const.dcode[up] = 10*T
+      if tsf > tsr
+        let const.dcode[up] = tsf - tsr
+      end
     end
     if abs(dcode[up] - T) < abs(dcode[code] - T)
       let const.code = up
@@ -190,33 +209,52 @@ while nidx < 2
   end
   let const.nidx = nidx + 1
 end
-* ---- 2. start: vctrl for a delay of (1 + start)*T at N = na, secant method ----
+* ---- 2. start: vctrl for a delay of (1 + start)*T at N = na, by bisection ----
+* The line's delay falls as vctrl rises; the bracket runs from VDD/2 (the band search's own trial)
+* to 0.35 V for a slow start and to 1.7 V for a fast one. A trial whose fb edge has not come by its
+* end counts as too slow. Eight halvings leave under 6 mV, a few ps of delay.
 let ca0 = codes[0]
-let cb0 = codes[1]
 alterparam ns=$&nav
 alterparam ca=$&ca0
 let const.target = (1 + startv)*T
-* first point: the band search's own trial at VDD/2; first step with the planned gain, 4 ns/V
-let const.v0 = vhalf
-let const.d0 = da
-let const.v1 = vhalf - startv*T/4e-9
 let const.tss = 8e-9 + 2*T
-while it < 6
-  alterparam vf=$&v1
+let const.v0 = 0.35
+let const.v1 = vhalf
+if startv < 0
+  let const.v0 = vhalf
+  let const.v1 = 1.7
+end
+let const.vbest = vhalf
+let const.dbest = da
+while it < 8
+  let const.vn = (v0 + v1)/2
+  alterparam vf=$&vn
   reset
   tran 10p $&tss 0 25p
+  let tsr = 0
+  let tsf = 0
   meas tran tsr when v(xdut.refd)=$&vhalf rise=2
   meas tran tsf when v(xdut.fb)=$&vhalf rise=2
-  let const.d1 = tsf - tsr
-  if abs(d1 - target) < 0.005*T
-    break
+  if tsr = 0
+    echo "Error: refd did not rise twice in a start trial"
   end
-  let const.vn = v1 + (target - d1)*(v1 - v0)/(d1 - d0)
-  let const.v0 = v1
-  let const.d0 = d1
-  let const.v1 = max(0.1, min(1.7, vn))
+  let const.d1 = 10*T
+  if tsf > tsr
+    let const.d1 = tsf - tsr
+  end
+  if abs(d1 - target) < abs(dbest - target)
+    let const.vbest = vn
+    let const.dbest = d1
+  end
+  if d1 > target
+    let const.v0 = vn
+  else
+    let const.v1 = vn
+  end
   let const.it = it + 1
 end
+let const.v1 = vbest
+let const.d1 = dbest
 let startratio = d1/T
 echo "start_delay_ratio = $&startratio"
 echo "start_vctrl_v = $&v1"
@@ -239,13 +277,13 @@ while k <= 45
   meas tran trr when v(xdut.refd)=$&vhalf rise=1 td=$&tw
   let tw2 = trr + 0.5*T
   meas tran tff when v(xdut.fb)=$&vhalf rise=1 td=$&tw2
-  let e = abs(tff - trr - T)/T*100
-  echo "cycle_err_pct_$&k = $&e"
+  let ek = abs(tff - trr - T)/T*100
+  echo "cycle_err_pct_$&k = $&ek"
   if k = 15
-    let const.err15 = e
+    let const.err15 = ek
   end
   if k = 45
-    let const.err45 = e
+    let const.err45 = ek
   end
   let k = k + 1
 end

@@ -25,6 +25,20 @@ A short note for each design failure met, with its cause and fix, block by block
   (no DC path between them) and lbias's loop off, so the line did not run. Fix: bypass off; KLU on
   (the default solver here was SPARSE, three times slower on the 2,200 devices of the loop).
 
+- **Whole loop from a 0.7 T start: vctrl fell from 1.28 V to 0.2 V in two cycles, and the error was
+  5.8 % at cycle 15 (loop bench, tt, start -0.3, first transistor run).** Cause: 0.70 T lies at the
+  edge of the lock detector's lower region (0.69 T at N = 8 with the multiplexer's offset), and its
+  lower held dn for whole periods at the full pump current with boost: about 0.44 V, 35 % of T, a
+  period; the line then went far slow and upper pulled it back for five cycles. Fix: the pump's weak
+  input is upper OR lower instead of fup OR fdn (cells/amrift.spice), so every force of the lock
+  detector, a switch's or its own, drives at I_cp/4 without boost (about 6 % of T a period).
+- **Loop bench: min_pulse_pct read 31 % at tt.** Cause: the line's taps carry cell 0's delay (a full
+  stage, added for design review DR-7), so the last old half-period, tap 7 to tap 8 (625 ps, the old
+  factor's own half-period), began just after the applying reference edge and was counted against the
+  new period. Fix: the bench counts half-periods from the output edge of the tap-8 edge that closes
+  the switching period, the instant the architecture's switch sequence calls t0 at the taps; the
+  first one counted is tap 8 to the new tap 2 (DR-2's).
+
 ## Design failures: tables, bias, refrx, wincmp
 
 - **wincmp, first cut: hysteresis from cross-coupled pfet loads spread 5x over corners.** Cause: with
