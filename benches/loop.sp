@@ -212,7 +212,7 @@ end
 * ---- 2. start: vctrl for a delay of (1 + start)*T at N = na, by bisection ----
 * The line's delay falls as vctrl rises; the bracket runs from VDD/2 (the band search's own trial)
 * to 0.35 V for a slow start and to 1.7 V for a fast one. A trial whose fb edge has not come by its
-* end counts as too slow. Eight halvings leave under 6 mV, a few ps of delay.
+* end counts as too slow. Six halvings leave under 9 mV, under 0.5 % of T.
 let ca0 = codes[0]
 alterparam ns=$&nav
 alterparam ca=$&ca0
@@ -226,7 +226,7 @@ if startv < 0
 end
 let const.vbest = vhalf
 let const.dbest = da
-while it < 8
+while it < 6
   let const.vn = (v0 + v1)/2
   alterparam vf=$&vn
   reset

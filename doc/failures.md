@@ -64,6 +64,46 @@ A short note for each design failure met, with its cause and fix, block by block
   0.95 V at L >= 0.3 um), so a gm/ID above it lands in deep weak inversion at nA/um. doc/tables.md
   marks those rows (deep); pfets are sized at 16 S/A or below.
 
+## Design failures: lbias, dcell, fbmux, vcdl
+
+- **dcell, first cut: the classic starved inverter (input pair next to o1, starving legs below) had no
+  starving at all: o1 fell to 0.3 V within 100 ps of the input edge.** Cause: with every band leg at
+  W*L >= 4 um2 (the mismatch rule), the node x under the input nfet carries 100 to 900 fF (leg drains, the
+  triode channel of the legs at rest, and the off legs' channels when their switches sit at the source),
+  against ~20 fF on o1; the legs rest in triode at x = 0 and the edge dumps o1's charge into x. Moving the
+  input switches to the rails failed the same way from the other side (the pfet legs kept y tied to o1).
+  Fix: the legs never switch; their current is steered between o1 and a dump to the rail by two followers
+  with their gates at vdd, so x stays at vdd - VGS and the legs stay in saturation.
+- **dcell: self-steering dumps (gate o1, then gate out) took the current back from o1 only after o1 had
+  fallen by a Vov, and left x to follow o1 to 0 after the trip.** Cause: the followers split the current by
+  their gate voltages; the legs went to triode once per cycle, kicking vn/vp (stage delays along the line
+  varied 535 to 573 ps at tt) and making each ramp depend on how long the previous phase lasted. Fix: the
+  path is cut by a switch on o3 once the sense inverter has switched, the dumps are driven by NAND(in, o3)
+  and NOR(in, o3) (full swing, on except while a ramp runs), and a conditional keeper rails o1 after the
+  trip: stage delays within 1 ps along the line.
+- **dcell: compressed band range (code 0 / code 15 delay 2.1 instead of 2.9).** Cause: with the trip below
+  x's rest level, the end of the ramp also discharged x, whose capacitance grows with the number of legs
+  on. Fix: followers at minimum width (x at 0.35 to 0.9 V over the current range, below the 0.88 V trip) and
+  the path cut at the trip; band ratio 2.6 in the 1/I_u term.
+- **dcell: rising and falling stage delays 20 to 30 % apart at ss, pulses merged down the line.** Cause:
+  the sense inverter's trip at 0.55 VDD at ss and the pfet side's y nearer the trip. Fix: pfet leg finger
+  1.1x lbias's (W 4.4), sense nfet W 2.6 L 0.2 (trip 0.49 to 0.52 VDD): within -6..+13 % from ff to ss.
+  Left: at ss the slowest codes at the window's bottom (tau above ~1.6 ns) still merge (line bench
+  dead_points); see the report.
+- **lbias, first cut: source-degenerated nfet V-to-I could not keep gm*R >= 5 over the window.** Cause: at
+  the window's bottom (0.67 V at ss) an nfet with its source above ground is barely on; K_dl near 4 ns/V
+  needs I_u nearly proportional to vctrl. Fix: an OTA (pfet pair behind matched nfet followers) forces
+  r = vctrl across R; G flat to < 1 %.
+- **lbias, first cut: vp and vn settled in 13 and 23 ns (90 %).** Cause: the bias lines carry ~5.5 pF and
+  ~7.5 pF of leg gates (the mismatch rule's area), against a 30 uA OTA tail and an OTA-driven vn. Fix: OTA
+  tail 120 uA for vp, vn from an 80-finger diode: 90 % in 4 and 8 ns (line_bias bench). Still slow beside
+  the loop's 10 MHz: see the report.
+- **Bench: an ideal ibl source pushed current into the diode instead of sinking it.** Cause: `I vdd ibl`
+  instead of `I ibl 0`; the OTA had no tail and vp floated, yet the line still ran. Fix: ibl sinks; the
+  line_bias bench checks I_u against vctrl.
+- **Kit: wide single fingers mirror badly.** A W 16 L 2 device carries 18 % (nfet) and -26 % (pfet) off
+  eight W 2 fingers (the model's W bins). Fix: every ratioed device is written as nf fingers of the unit W.
+
 ## Design failures: dff, lockdet, swdet, retime
 
 - **dff, first cut: clock-to-q 134 ps (q rising) and 153 ps (q falling) at tt into 2 fF.** Cause: a
