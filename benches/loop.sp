@@ -121,6 +121,8 @@ let v1 = 0
 let d1 = 0
 let vn = 0
 let vbest = 0
+let dv0 = 0
+let dv1 = 0
 let dbest = 0
 let it = 0
 let err15 = 0
@@ -212,7 +214,8 @@ end
 * ---- 2. start: vctrl for a delay of (1 + start)*T at N = na, by bisection ----
 * The line's delay falls as vctrl rises; the bracket runs from VDD/2 (the band search's own trial)
 * to 0.35 V for a slow start and to 1.7 V for a fast one. A trial whose fb edge has not come by its
-* end counts as too slow. Six halvings leave under 9 mV, under 0.5 % of T.
+* end counts as too slow. Six halvings leave under 9 mV; a last trial interpolates between the
+* bracket's ends.
 let ca0 = codes[0]
 alterparam ns=$&nav
 alterparam ca=$&ca0
@@ -220,9 +223,13 @@ let const.target = (1 + startv)*T
 let const.tss = 8e-9 + 2*T
 let const.v0 = 0.35
 let const.v1 = vhalf
+let const.dv0 = 0
+let const.dv1 = da
 if startv < 0
   let const.v0 = vhalf
   let const.v1 = 1.7
+  let const.dv0 = da
+  let const.dv1 = 0
 end
 let const.vbest = vhalf
 let const.dbest = da
@@ -248,10 +255,34 @@ while it < 6
   end
   if d1 > target
     let const.v0 = vn
+    let const.dv0 = d1
   else
     let const.v1 = vn
+    let const.dv1 = d1
   end
   let const.it = it + 1
+end
+* one last trial, interpolated between the bracket's ends where both delays are known
+if dv0 > 0
+  if dv0 < 9*T
+    if dv1 > 0
+      let const.vn = v1 + (target - dv1)*(v0 - v1)/(dv0 - dv1)
+      alterparam vf=$&vn
+      reset
+      tran 10p $&tss 0 25p
+      let tsr = 0
+      let tsf = 0
+      meas tran tsr when v(xdut.refd)=$&vhalf rise=2
+      meas tran tsf when v(xdut.fb)=$&vhalf rise=2
+      if tsf > tsr
+        let const.d1 = tsf - tsr
+        if abs(d1 - target) < abs(dbest - target)
+          let const.vbest = vn
+          let const.dbest = d1
+        end
+      end
+    end
+  end
 end
 let const.v1 = vbest
 let const.d1 = dbest
