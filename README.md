@@ -24,7 +24,27 @@ lands in harmonic or stuck lock, with one PFD and one pump.
 
 ## Results
 
-RESULTS
+The whole transistor loop (bench `loop`), run by hand with `benches/unit.sh benches/loop.sp CORNER
+DIR start=S` on a clean clone of commit 144a297 (the deck that signoff runs; the sign-off run itself
+did not finish within this issue, so signoff's table, spec/table.md, is not reproduced here yet):
+
+| row (limit) | tt, start -0.3 | tt, start +0.3 | ss, start +0.3 | ff |
+|---|---|---|---|---|
+| lock_typical, switch_lock: err15 (<= 2 %) | 0.62 % | 0.33 % | 0.38 % | not run to the end |
+| switch_relock: err45 (<= 2 %) | 0.07 % | 0.34 % | 0.16 % | not run to the end |
+| switch_min_pulse (>= 40 %) | 48.4 % | 48.3 % | **39.76 %** (pending) | not run to the end |
+| switch_false_lock (0) | 0 | 0 | 0 | not run to the end |
+
+The starts were 0.699 T, 1.290 T and 1.293 T (commit 144a297's start search ended within about 1 %;
+the committed deck adds an interpolated last trial). From a 1.3 T start the error falls from 28.9 %
+to 0.4 % in five cycles at tt (a mean large-error gain of about 0.6 a cycle) and from 28.8 % to
+1.3 % in seven at ss (about 0.4 a cycle; design review DR-5 asks 0.19). The lock transient at tt:
+`doc/lock_transient.png`.
+
+Switch window (bench `switchwin`, the project's own rows; by hand at tt, ss, ff): shortest
+half-period after a 4 -> 2.5 switch 49.90 / 49.91 / 49.92 % of the new period, shortest toggle-flop
+pulse 166 / 223 / 117 ps; 4 -> 3.5: 49.86 / 49.87 / 49.90 %, 166 / 223 / 118 ps; no missing or extra
+edge. Every other row of the specification is open: `signoff/pending` says why.
 
 ## Commands
 
@@ -60,4 +80,15 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 
 ## Bench times
 
-BENCHTIMES
+Measured in this issue's runs (one ngspice thread a run; the machine's 8 cores were shared with
+other runs, so these are upper bounds):
+
+| bench | runs | time a run | budget (architecture) |
+|---|---|---|---|
+| loop | 3 corners x 2 starts | 34 to 35 min at tt, 32 min at ss (by hand, five runs at once on 8 shared cores); ff over 40 min | 75 CPU-min in all (15 min a run at tt is the target) |
+| switchwin (the project's own) | 3 corners | 6 to 7.5 min (tt 6m07, ss 6m22, ff 7m30; by hand with benches/unit.sh) | none set |
+
+The loop bench misses its 15-minute mark: the whole loop is about 2,200 transistors (the retime's
+16 flops alone are 780), each of its band-search and start trials solves the operating point again,
+and the default solver here was SPARSE (KLU, now set, is three times faster; ngspice's bypass is not
+used, since it left the loop's operating point wrong). CI runs the six loop runs in parallel.

@@ -39,6 +39,14 @@ A short note for each design failure met, with its cause and fix, block by block
   the switching period, the instant the architecture's switch sequence calls t0 at the taps; the
   first one counted is tap 8 to the new tap 2 (DR-2's).
 
+- **Whole loop at factor 2.5 from a 1.29 T start did not lock (make switch-up, tt, commit 144a297:
+  err15 369 %).** Cause: not found yet; at N = 5 the lock detector's upper region starts at 1.28 T
+  (lockdet block bench), so the start lies in it, where only the weak force acts. Fix: open (pending
+  switch-up-dr1).
+- **Loop bench start search, first transistor runs: start 1.29 T, not 1.30 T (tt, +0.3).** Cause:
+  six halvings of a 0.55 V bracket leave 9 mV, and the line's gain near 0.7 V is about 6 ns/V. Fix: a
+  last trial interpolated between the bracket's ends.
+
 ## Design failures: tables, bias, refrx, wincmp
 
 - **wincmp, first cut: hysteresis from cross-coupled pfet loads spread 5x over corners.** Cause: with

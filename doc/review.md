@@ -7,8 +7,8 @@ that will do it; the same items stand in `signoff/pending`.
 
 | finding | what it guards | test or run here | status |
 |---|---|---|---|
-| DR-1 stale edges when N rises | retime bank B on t4, blank holds the PFD | `make switch-up` (loop bench, 2.5 -> 1 at tt): shortest half-period and dn_late | SWITCHUP |
-| DR-2 short tap-1 half-period when N falls | en1 held low until the t4 capture | loop bench (switch_min_pulse, 3 corners); `benches/switchwin.sp` sweeps t_a 100 to 500 ps (rows switch_window_half, _35) | done for the window: switchwin by hand (benches/unit.sh, tt, ss, ff): shortest half-period 49.9 % of the new period at every t_a and corner; with the pre-fix enables (nofix=1) it reproduces 36.6 % at t_a = 450 ps (tt). Loop bench: LOOPMINPULSE |
+| DR-1 stale edges when N rises | retime bank B on t4, blank holds the PFD | `make switch-up` (loop bench, 2.5 -> 1 at tt): shortest half-period and dn_late | open: the run (2.5 -> 1 at tt, commit 144a297) did not lock at N = 5 from its 1.29 T start (err15 369 %), so the switch it was to show never came from lock; pending (switch-up-dr1) |
+| DR-2 short tap-1 half-period when N falls | en1 held low until the t4 capture | loop bench (switch_min_pulse, 3 corners); `benches/switchwin.sp` sweeps t_a 100 to 500 ps (rows switch_window_half, _35) | done for the window: switchwin by hand (benches/unit.sh, tt, ss, ff): shortest half-period 49.9 % of the new period at every t_a and corner; with the pre-fix enables (nofix=1) it reproduces 36.6 % at t_a = 450 ps (tt). Loop bench (by hand, commit 144a297): 48.4 and 48.3 % at tt, 39.76 % at ss from the +0.3 start (pending) |
 | DR-3 tap-N_old pulse cut at the early end | en[8:5] in bank B | `benches/switchwin.sp` (rows switch_window_pulse, _35, switch_window_edges) | done: switchwin by hand: the old tap-8 pulse keeps its full width at every t_a (117 ps ff, 166 ps tt, 223 ps ss), no missing or extra edge; with nofix=1 it is cut to 92 ps at ff and 119 ps at tt at t_a = 100 ps, and with 80 ps of cell-0 delay at ff a toggle is lost |
 | DR-4 stored bands lock anywhere in the window | search stores the code next to vmid; weak force; hop | model with the logic, 56 changes at 3 corners, cocotb | pending: model and logic not built |
 | DR-5 no floor on loop gain | large-error gain >= 0.19 at ss | loop bench prints the error at every cycle (cycle_err_pct_K); model slopes | in part: the loop bench prints every cycle's error (README, Results, gives the gain seen); the model's slopes are pending (model not built) |
