@@ -35,7 +35,7 @@ did not finish within this issue, so signoff's table, spec/table.md, is not repr
 | switch_min_pulse (>= 40 %) | 48.4 % | 48.3 % | **39.76 %** (pending) | not run to the end |
 | switch_false_lock (0) | 0 | 0 | 0 | not run to the end |
 
-The starts were 0.699 T, 1.290 T and 1.293 T (commit 144a297's start search ended within about 1 %;
+The starts were 0.699 T, 1.290 T and 1.293 T (commit 144a297's start search ended within 1.04 % of its target;
 the committed deck adds an interpolated last trial). From a 1.3 T start the error falls from 28.9 %
 to 0.4 % in five cycles at tt (a mean large-error gain of about 0.6 a cycle) and from 28.8 % to
 1.3 % in seven at ss (about 0.4 a cycle; design review DR-5 asks 0.19). The lock transient at tt:
