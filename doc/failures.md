@@ -74,6 +74,11 @@ A short note for each design failure met, with its cause and fix, block by block
 
 ## Design failures: lbias, dcell, fbmux, vcdl
 
+Written against the line's last revisions in this issue. The committed dcell and lbias are the
+revision that the loop runs used (commit 144a297); the later revisions of those two cells, which
+the notes on lbias's OTA tail, the sense inverter and the pfet leg finger describe in part, were
+not run in the loop and are not committed yet.
+
 - **dcell, first cut: the classic starved inverter (input pair next to o1, starving legs below) had no
   starving at all: o1 fell to 0.3 V within 100 ps of the input edge.** Cause: with every band leg at
   W*L >= 4 um2 (the mismatch rule), the node x under the input nfet carries 100 to 900 fF (leg drains, the
