@@ -2,6 +2,7 @@
 # make test (the sign-off run). Both set up what they use: a venv with the pip packages, and the
 # apt packages where missing (tools/setup.sh).
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/amrift.toml
 TT := tt_025C_1v80
 VENV := .venv
@@ -18,6 +19,7 @@ setup: $(VENV)/.done
 # The main job: the whole transistor loop at typical from both starts (row lock_typical), and the
 # plot of the lock transient in doc/.
 lock: setup
+	mkdir -p build
 	signoff sim $(CONFIG) loop --corner $(TT) | tee build/lock.out
 	$(PY) model/plot_lock.py build/signoff/amrift.sim.loop/spec/loop doc/lock_transient.png
 

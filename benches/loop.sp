@@ -116,7 +116,6 @@ let try = 0
 let up = 0
 let target = 0
 let v0 = 0
-let d0 = 0
 let v1 = 0
 let d1 = 0
 let vn = 0
