@@ -4,7 +4,9 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 need=()
-for tool in ngspice python3 make; do command -v "$tool" >/dev/null || need+=("$tool"); done
+# ngspice runs the decks; iverilog runs the logic's cocotb bench and the model's logic; verilator
+# lint and read the logic (tests/run.py)
+for tool in ngspice python3 make iverilog verilator yosys; do command -v "$tool" >/dev/null || need+=("$tool"); done
 command -v signoff >/dev/null || { echo "setup: the sign-off command 'signoff' is not on PATH" >&2; exit 1; }
 if ((${#need[@]})); then
   apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need[@]}"
