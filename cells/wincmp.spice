@@ -7,10 +7,12 @@
 * Comparator (one per tap): an nfet pair M1 (vctrl) / M2 (tap) on a 2 uA tail with the pfet mirror M3/M4:
 * o1 is high when i1 > i2 (vctrl above the tap); the pfet stage M5 (against the 1 uA sink M6) inverts it to
 * o2, and one inverter gives the output. nfet input at every tap: at tlo = 0.70 V the tail node sits near
-* 0.12 V, and the tail, in weak inversion, keeps its current down to VDS ~ 50 mV. Hysteresis: a small
+* 0.12 V at tt (58 mV at ss -40 C 1.71 V, vctrl at tlo, 9 uA into ibw, lo's wider pair: 2.0 of the tail's 2.7 uA; W 4:
+* 28 mV and 1.3 uA), and the tail, in weak inversion, keeps most of its current down to VDS ~ 50 mV. Hysteresis: a small
 * source (MHp via MSp) is on at o1 while the output is high and a small sink (MHn via MSn) while it is
 * low, so the trip sits dI/gm above the tap on the way up and below it on the way down; both dI and gm
-* follow the bias current, so the hysteresis holds at 9 to 11 mV at every corner (bench).
+* follow the bias current, so the hysteresis holds at 8.3 to 10.8 mV over tt, ss and ff at -40, 25 and 125 C, fed by
+* the bias block (wincmp bench).
 * Bias: ibw sinks 10 uA from the diode MB0; MB1 (1:5) feeds 2 uA into the nfet diode MB2 that sets the tails.
 * Device figures: doc/tables.md (tt). Unit bench: benches/unit/wincmp.sp.
 * Ports: vctrl (gates only), ibw (10 uA sink in bias), hi mid lo (high when vctrl is above the threshold),
@@ -47,9 +49,12 @@ XR18 r17 vdd vss sky130_fd_pr__res_high_po_0p35 l=9
 * 45 kOhm source, an 18 ns time constant that absorbs the mid comparator's kickback charge
 XCcm vss vmid vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1
 * --- comparator lo: vctrl against tlo ---
-* M1/M2: W 4 L 1, 1 uA each = 0.25 uA/um, gm/ID ~21 (tables nfet L 1); vctrl sees one gate in weak inversion
-XM1l xl vctrl tl vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
-XM2l o1l tlo tl vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
+* M1/M2: W 16 L 1 (four fingers of 4), 1 uA each = 0.06 uA/um, deep weak inversion: at tlo = 0.39 VDD the pair's VGS
+* is ~30 mV under a W 4 pair's, which leaves the tail that much more VDS. With W 4 (as mid and hi) the tail sat at
+* 10 mV at ss -40 C 1.71 V (vctrl 0.36 VDD), in triode at half its current, and lo's hysteresis rose to 15.8 mV
+* (10.7 mV with W 16; 10.0 to 10.7 mV at ss -40, 25, 125 C and ff -40 C, fed by the bias block)
+XM1l xl vctrl tl vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4
+XM2l o1l tlo tl vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4
 * MT: tail, copy of MB2 (2 uA)
 XMTl tl vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
 * M3/M4 mirror: W 2 L 0.5 at 1 uA = 0.5 uA/um, VSG ~1.0 V (tables pfet L 0.5): x near 0.8 V leaves M1 VDS >= 0.25 V
