@@ -2,8 +2,10 @@
 * Two D = 1 flops of the true-single-phase kind (a dynamic node n1 precharged while the clock is low,
 * a clocked output stage qb): up is set by refd, dn by fb; when both are set, NAND(qu, qd) and the
 * reset NAND clear both. The five-gate reset loop is the reset delay: at lock each output carries a
-* reset pulse of 148 ps (tt; 197 ss, 117 ff), long enough to switch the reshaper and the pump fully,
-* so there is no dead zone. blank high holds both flops cleared and releases them cleared.
+* reset pulse of 151 ps (tt; 201 ss, 119 ff), long enough to switch the reshaper and the pump fully,
+* so there is no dead zone. blank high holds both flops cleared and releases them cleared: blank's fall
+* (rst then falls) is the PFD's restart after a factor change, timed by the retime (cells/retime.spice
+* header: after the last stale fb edge, before the next refd; design review RL-3; benches/restart.sp).
 * upper forces up = 1, dn = 0; lower forces dn = 1, up = 0 (NAND gates after the flops).
 * Both halves are identical, device for device: refd-to-up and fb-to-dn differ by 0.6 ps.
 * Sizes from the minimum inverter of doc/tables.md (Wn 0.42, Wp 1, L 0.15: 22 to 24 ps fo1, 70 ps
@@ -23,6 +25,14 @@ XMu6 bu n1u vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
 * qu = not qbu, minimum inverter x2 (drives the reset NAND and the output gate, ~5 fF)
 XMu7 qu qbu vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
 XMu8 qu qbu vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+* half keeper: while refd is low and n1u precharged, nothing else drives qbu, so at DC it sat where leakage
+* put it (the loop's operating point needed true gmin stepping, design review RL-7). Two minimum pfets in
+* series, one gated by qu (on while qbu is high), one by refd (off once refd rises, so the keeper barely
+* fights the pull-down when the flop sets): qbu high is then the only DC state with refd low. Measured
+* (benches/unit/pfd.sp, tt): refd-to-up 118 ps against 111 without; with an ungated W 0.42 L 1 keeper, 3 fF
+* more on qu, it was 127 ps. Input capacitance of refd 2.16 fF against 1.71.
+XMu9 qbu qu ku vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XMu10 ku refd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 * ---- dn flop, clocked by fb: the same devices ----
 XMd1 ad rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMd2 n1d fb ad vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
@@ -32,6 +42,8 @@ XMd5 qbd fb bd vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
 XMd6 bd n1d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
 XMd7 qd qbd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
 XMd8 qd qbd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XMd9 qbd qd kd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XMd10 kd fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 * ---- reset path: rst = (qu AND qd) OR blank ----
 * x = NAND(qu, qd): series nfets 2x minimum so its fall equals a minimum inverter's (~22 ps);
 * no added delay stages: the five-gate loop alone gives the reset pulse

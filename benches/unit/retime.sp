@@ -1,5 +1,7 @@
 retime unit bench: bank A delay from ref, bank B from t4, blank, en1 skip, capture once, reset
-* Ideal ref (200 MHz, 50 %) and t4 (ref delayed by 0.5 T, then by 0.8 T in a second run). The logic's
+* Ideal ref (200 MHz, 50 %) and t4 (ref delayed by 3.1 ns, N = 8 at lock with cell 0, then by 4.8 ns, N = 5 a
+* little under lock, in a second run; every t4 rise before t0 and every t4 fall after it, as the line's old
+* edge gives for each old N in its active region: cells/retime.spice header). The logic's
 * bits and req move 1 ns after a ref rise, as from the 50 MHz logic; one request every 40 ns:
 *   rn low to 11 ns; then band/sel/factor = 5/8/4 (N 8 -> 8), 11/5/2.5 (8 -> 5, fell), 3/8/1 (5 -> 8),
 *   9/7/3.5 (8 -> 7, fell), 12/6/1.5 (7 -> 6, fell, no en1), 6/8/4 (6 -> 8); rn low again at 271 ns.
@@ -11,9 +13,12 @@ retime unit bench: bank A delay from ref, bank B from t4, blank, en1 skip, captu
 * 50 %); each bank B bit keeps its old value up to t4 and crosses in [t4, t4 + T] (delay from t4 50 %);
 * unchanged bits stay within 10 % of their level; if N fell, en1 stays low from t0 + 0.5 ns to t4 and,
 * if d8, rises after t4; every bit holds its new value from t0 + T (bank B: t4 + 1 ns) to 4 ns after the
-* next request; blank rises in [t0, t0 + T] and falls in [t4, t4 + T], and stays low after.
-* Printed: bank A delay min and max, bank B delay min and max, blank rise (from t0) and fall (from t4),
-* blank width, en1 rise after t4, mean power, errors (must be 0); bank A must lie in 150 to 450 ps.
+* next request; blank rises in [t0 - T, t0] (EN, at the ref fall before the capture) and falls, for a new N of
+* 8 or 7 in [t4, t4 + 1.5 ns], for 6 or 5 in [t0 + T/2, t0 + T/2 + 1.5 ns] (the ref fall after t0, delayed),
+* and stays low from then to 1 ns after the next request.
+* Printed: bank A delay min and max, bank B delay min and max, blank rise (before t0, least), blank fall after
+* t4 (new N 8, 7) and after the ref fall (new N 6, 5), blank width, en1 rise after t4, mean power, errors
+* (must be 0); bank A must lie in 150 to 450 ps.
 .include $ROOT/cells/dff.spice
 .include $ROOT/cells/retime.spice
 .options method=trap klu
@@ -80,16 +85,17 @@ set vd = "$&v"
 let v = @vdd[dc]/2
 set half = "$&v"
 set errors = 0
+set blf6 = 0
 set amin = 1
 set amax = 0
 set bmin = 1
 set bmax = 0
-set blr = 0
+set blr = 1
 set blf = 0
 set bwmin = 1
 set bwmax = 0
 set skip = 0
-foreach t4d 2.5e-9 4e-9
+foreach t4d 3.1e-9 4.8e-9
   alter @vt4[pulse] = [ 0 $vd $t4d 40e-12 40e-12 2.46e-9 5e-9 ]
   tran 5p 280n 0 20p
   * ---- reset state, and again after rn falls at 271 ns ----
@@ -249,14 +255,19 @@ foreach t4d 2.5e-9 4e-9
       end
       let i = i + 1
     end
-    * blank: rises in [t0, t0 + T], falls in [t4, t4 + T], low from t0 + 2T to the next request
-    let b1 = t0 + 5e-9
-    let b2 = t4 + 5e-9
-    let b3 = t0 + 10e-9
-    let b4 = tnx[n-1] + 4e-9
-    set s0 = "$&t0"
-    set s1 = "$&b1"
-    set s4 = "$&t4"
+    * blank: rises in [t0 - T, t0]; falls in [t4, t4 + 1.5 ns] (new N 8, 7) or [t0 + T/2, t0 + T/2 + 1.5 ns]
+    * (new N 6, 5); low from then to 1 ns after the next request (its EN sets blank at the ref fall after it)
+    let b0 = t0 - 5e-9
+    let tfr = t0 + 2.5e-9
+    if nnew[n-1] > 6.5
+      let tfr = t4
+    end
+    let b2 = tfr + 1.5e-9
+    let b3 = tfr + 1.7e-9
+    let b4 = tnx[n-1] + 1e-9
+    set s0 = "$&b0"
+    set s1 = "$&t0"
+    set s4 = "$&tfr"
     set s2 = "$&b2"
     set s3 = "$&b3"
     set s5 = "$&b4"
@@ -270,13 +281,19 @@ foreach t4d 2.5e-9 4e-9
       let v = $errors + 1
       set errors = "$&v"
     else
-      let v = tb1 - t0 - 20e-12
-      if v > $blr
+      let v = t0 + 20e-12 - tb1
+      if v < $blr
         set blr = "$&v"
       end
-      let v = tb2 - t4 - 20e-12
-      if v > $blf
-        set blf = "$&v"
+      let v = tb2 - tfr - 20e-12
+      if nnew[n-1] > 6.5
+        if v > $blf
+          set blf = "$&v"
+        end
+      else
+        if v > $blf6
+          set blf6 = "$&v"
+        end
       end
       let v = tb2 - tb1
       if v < $bwmin
@@ -289,9 +306,9 @@ foreach t4d 2.5e-9 4e-9
     let n = n + 1
   end
   * input capacitance: charge drawn over one edge of each input kind, over vdd (first run)
-  if $t4d < 3e-9
+  if $t4d < 4e-9
     meas tran c1 integ i(vref) from=99.99e-9 to=100.3e-9 > /dev/null
-    meas tran c2 integ i(vt4) from=102.49e-9 to=102.8e-9 > /dev/null
+    meas tran c2 integ i(vt4) from=103.09e-9 to=103.4e-9 > /dev/null
     meas tran c3 integ i(vreq) from=80.97e-9 to=81.3e-9 > /dev/null
     meas tran c4 integ i(vrn) from=270.97e-9 to=271.3e-9 > /dev/null
     meas tran c5 integ i(vd0) from=20.97e-9 to=21.3e-9 > /dev/null
@@ -329,9 +346,11 @@ echo "retime_bankB_min_ps = $&v"
 let v = $bmax*1e12
 echo "retime_bankB_max_ps = $&v"
 let v = $blr*1e12
-echo "retime_blank_rise_max_ps = $&v"
+echo "retime_blank_before_t0_min_ps = $&v"
 let v = $blf*1e12
-echo "retime_blank_fall_max_ps = $&v"
+echo "retime_blank_fall_after_t4_max_ps = $&v"
+let v = $blf6*1e12
+echo "retime_blank_fall_after_ref_fall_max_ps = $&v"
 let v = $bwmin*1e9
 echo "retime_blank_width_min_ns = $&v"
 let v = $bwmax*1e9
