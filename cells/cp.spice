@@ -4,9 +4,10 @@
 * a unity-gain amplifier (biased from ibc) holds at vctrl (within 22 mV over the window at all three
 * corners): the fingers keep their drain voltage whichever way they steer, so no charge is shared
 * when a switch closes, and up and dn stay matched (within 1.5 % at tt, 5 % at ss, over 0.7 to 1.1 V).
-* Main current I_cp = 7·k_N·I_icp: 25 fingers, plus three one-finger legs steered in by sel
-* (thermometer: s8 3, s7 2, s6 1, s5 0): k_N = 28, 27, 26, 25 / 28 = 1, 0.964, 0.929, 0.893
-* (retune by finger count). Boost: I_cp/2 more (at s8) straight to vctrl while rup (rdnb) and its
+* Main current I_cp = 7·k_N·I_icp: 25 fingers, plus three half-finger legs steered in by sel
+* (thermometer: s8 1.5, s7 1, s6 0.5, s5 0): k_N = 26.5, 26, 25.5, 25 / 28 = 0.946, 0.929, 0.911,
+* 0.893 (RL-4: with lbias's k = 6.57 these put beta within 1 % of 0.27 for every N at tt,
+* benches/unit/line.sp; the line's own gain rises 5 % from N = 8 to N = 5). Boost: I_cp/2 more (at s8) straight to vctrl while rup (rdnb) and its
 * delayed copy (275 ps at tt) both say the pulse is on. weak: the 18 strong fingers and the k_N legs
 * go to vrep, only the 7 core fingers pump (I_cp/4), no boost. rst: every finger off at its supply
 * switch; the amplifier follows vmid and drives vctrl through a switch.
@@ -18,7 +19,7 @@
 * s5 needs no device (the 25-finger base); the port is kept for the architecture's interface.
 .subckt cp rup rupb rdn rdnb weak icp ibc rst vmid s5 s6 s7 s8 vctrl vdd vss
 * ---------------- bias: mirrors from icp ----------------
-* diode on icp, 4 fingers: I_icp = 15 to 40 uA gives 3.8 to 10 uA a finger (gm/ID ~10 to 6).
+* diode on icp, 4 fingers: I_icp = 10 to 30 uA (lbias k = 6.57: floor to top of the window) gives 2.5 to 7.5 uA a finger.
 * Its drain reaches icp through XMpdr, a replica of the steering pfet at the same current density
 * (W 12 x 4/28, gate at 0): the diode's drain then sits where the bank's node ps sits (~1.25 V), so
 * the diode and the bank fingers see the same VSD. Without it the diode had 0.7 V more VSD and the
@@ -50,17 +51,17 @@ XMps2 pc2 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=27 nf=18
 XMp2 pst icp pc2 vdd sky130_fd_pr__pfet_01v8 L=1 W=54 nf=18
 XMpm1 ps actb pst vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16
 XMpm2 vrep act pst vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16
-* k_N legs, one finger each, thermometer: A with s6, s7 or s8; B with s7 or s8; C with s8
+* k_N legs, half a finger each (W 1.5 L 1), thermometer: A with s6, s7 or s8; B with s7 or s8; C with s8
 XMps3 pc3 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5
-XMp3 pla icp pc3 vdd sky130_fd_pr__pfet_01v8 L=1 W=3
+XMp3 pla icp pc3 vdd sky130_fd_pr__pfet_01v8 L=1 W=1.5
 XMpm3 ps ena_b pla vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMpm4 vrep ena pla vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMps4 pc4 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5
-XMp4 plb icp pc4 vdd sky130_fd_pr__pfet_01v8 L=1 W=3
+XMp4 plb icp pc4 vdd sky130_fd_pr__pfet_01v8 L=1 W=1.5
 XMpm5 ps enb_b plb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMpm6 vrep enb plb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMps5 pc5 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5
-XMp5 plc icp pc5 vdd sky130_fd_pr__pfet_01v8 L=1 W=3
+XMp5 plc icp pc5 vdd sky130_fd_pr__pfet_01v8 L=1 W=1.5
 XMpm7 ps enc_b plc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMpm8 vrep enc plc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 * steering pair: pfet L 0.15 W 12: in triode with its gate at 0 it drops ~0.14 V at 280 uA (I_icp
@@ -83,15 +84,15 @@ XMn2 nst vbn nc2 vss sky130_fd_pr__nfet_01v8 L=1 W=18 nf=18
 XMnm1 ns act nst vss sky130_fd_pr__nfet_01v8 L=0.15 W=8
 XMnm2 vrep actb nst vss sky130_fd_pr__nfet_01v8 L=0.15 W=8
 XMns3 nc3 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
-XMn3 nla vbn nc3 vss sky130_fd_pr__nfet_01v8 L=1 W=1
+XMn3 nla vbn nc3 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5
 XMnm3 ns ena nla vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XMnm4 vrep ena_b nla vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XMns4 nc4 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
-XMn4 nlb vbn nc4 vss sky130_fd_pr__nfet_01v8 L=1 W=1
+XMn4 nlb vbn nc4 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5
 XMnm5 ns enb nlb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XMnm6 vrep enb_b nlb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XMns5 nc5 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
-XMn5 nlc vbn nc5 vss sky130_fd_pr__nfet_01v8 L=1 W=1
+XMn5 nlc vbn nc5 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5
 XMnm7 ns enc nlc vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XMnm8 vrep enc_b nlc vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 * steering pair: nfet L 0.15 W 10 (VGS ≥ 0.7 V at vctrl 1.1 V; sized for equal gate load with the pfets)

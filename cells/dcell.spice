@@ -1,16 +1,28 @@
-* dcell: current-mode delay cell of the line (non-inverting): a current-starved stage on node o1 whose starving currents are steered, a sense inverter with a conditional keeper, and two inverters to the output.
-* The nfet legs (gate vn) sink a constant current from node x and the pfet legs (gate vp) source one into node y;
-* the legs never switch. Steering, nfet side: in high passes x's current through mn2 and mn2e into o1 (falling
-* ramp); otherwise the dump mn2d (gate o1) or mn2f (gate out) takes it from vdd, so x stays at the follower
-* level and the legs stay in saturation (no charge is shared between x and o1 when the edge arrives, and the
-* bias lines see no triode kick). mn2e (gate o3) opens the path as soon as the sense inverter has switched, so x
-* never follows o1 below the trip. The pfet side is the mirror image (falling ramp of in, rising o1).
-* Delay ~ C_o1 * 0.9 V / (n * I_u) + t_b, n = 8 + band code (fixed leg 8 units, b0..b3 legs 1, 2, 4, 8), so
-* adjacent codes step the current by 1/n (12.5 % at code 0 down to 4.3 % at code 15).
-* Band legs switched at the cell: nfet legs by b, pfet legs by the cell's own complements bb (minimum inverters),
-* so a band change acts within one stage. Each leg is made of unit fingers (W 4 L 1, 4 um2: the mismatch rule),
-* with a series switch finger next to x (y), so the ratios are exact and lbias's replicas carry the same switch.
-* Sizing figures: doc/tables.md (tt) and the unit bench benches/unit/line.sp (figures quoted below).
+* dcell: current-mode delay cell of the line (non-inverting): a current-starved stage on node o1 whose starving currents are steered, never switched; a sense inverter with a conditional keeper; two inverters to the output.
+* nfet legs (gate vn) sink a constant current from node x, pfet legs (gate vp) source one into node y. While in
+* rises and until the sense inverter has switched, x's current flows through mn2/mn2e out of o1 (the falling
+* ramp); at all other times the dump mn2d (gate dn = NAND(in, o3)) takes it from vdd. Both paths are followers
+* with their gates at vdd, so x stays at vdd - VGS either way: the legs never leave saturation, no charge is
+* shared between x and o1 when the edge arrives, and the bias lines see no triode kick (the stage delays along
+* the line stay within 2 ps at every corner, benches/unit/line.sp tap_sys_ps). The pfet side is the mirror image (the
+* rising ramp of o1 while in is low), with dp = NOR(in, o3). After the trip the keeper drives o1 to its rail,
+* so every ramp starts from a rail whatever the pulse width was.
+* Delay ~ C_o1 * (swing to the trip) / (n * I_u) + t_b, n = 8 + band code (a fixed leg of 8 unit fingers and
+* legs of 1, 2, 4, 8 switched by b0..b3): adjacent codes step the current by 1/n (12.5 % at code 0, 4.3 % at
+* code 15); with t_b the delay steps stay within 11.4 % (line bench, all corners).
+* Band legs are switched at the cell: nfet legs by b, pfet legs by the cell's own complements bb (minimum
+* inverters), so a band change acts within one stage. Each leg is made of unit fingers with one series switch
+* finger each next to x (y), so the ratios are exact; lbias's replicas carry the same fingers. Units: nfet
+* W 0.84 L 2 (1.68 um2, moderate-to-strong inversion, gm/ID ~9 at 2 uA), pfet W 0.92 L 1; a quarter of the gate
+* area of the first cut's W 4 L 1 fingers, so the bias lines carry ~1.8 pF (vn) and ~1.0 pF (vp) over the ten
+* cells instead of ~4.3 and ~4.8 pF (RL-5). The pfet unit is 1.1x lbias's pfet replica finger (W 0.84): that
+* ratio keeps the rising and falling stage delays within a few percent at tt and ff (benches/unit/line.sp
+* rf_skew_ps).
+* Mismatch (kit models): the unit's own current sigma is ~3 % (bank of 11 units ~0.9 %, ~8 ps at 0.9 ns), but
+* the stage delay is dominated by the minimum steering followers mn2/mn2d (mp2/mp2d): their VT difference
+* (kit sigma ~55 mV at W 0.42 L 0.15) moves x between the dump and the ramp, and that charge comes from o1,
+* 5 to 8 ps per 10 mV (doc/failures.d/line.md). The budget's 7 ps is not met by this cell.
+* Sizing figures: doc/tables.md (tt) and the unit bench benches/unit/line.sp.
 * Ports: in, out, vn vp (bias gates from lbias), b0..b3 (band, b3 = MSB, high = more current), vdd vss.
 .subckt dcell in out vn vp b0 b1 b2 b3 vdd vss
 * ---- band complements for the pfet legs: minimum inverters (static; they switch once per band change) ----
@@ -22,66 +34,74 @@ XMi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMi2p bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 XMi3n bb3 b3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMi3p bb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
-* ---- nfet steering: followers at minimum length; 16 to 100 uA puts x at 0.85 to 0.35 V (vdd - VGS, tables
-* nfet L 0.15: 40 to 250 uA/um), below the 0.9 V trip, so the ramp to the trip sees only o1 ----
-* mn2 (in): 1.5x mn2d so the incoming edge takes over the current within ~0.1 V of o1's fall
+* ---- nfet steering. mn2 (in) and the dump mn2d: minimum followers; 10 to 90 uA puts x at 0.9 to 0.35 V
+* (vdd - VGS, tables nfet L 0.15: 25 to 200 uA/um), so the falling ramp reaches the trip before x moves ----
 XMn2 o1 in xe vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-* mn2e (o3): path switch, wide (drop < 10 mV at 100 uA) so mn2 keeps its share at takeover
+* mn2e (o3): cuts the path once the sense inverter has switched (x never follows o1 below the trip); wide, so
+* its drop (< 10 mV at 90 uA) does not weaken mn2 against the dump at takeover
 XMn2e xe o3 x vss sky130_fd_pr__nfet_01v8 L=0.15 W=2
-* dump to vdd: one follower like mn2, gated by dn = NAND(in, o3): on except while the ramp runs, so x sits at
-* vdd - VGS whether the current goes to o1 or to vdd (make-before-break when in rises: dn falls one gate later)
+* dump to vdd, gate dn = NAND(in, o3): on except while the falling ramp runs; dn falls one gate after in
+* rises, so the current is handed over make-before-break
 XMn2d vdd dn x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-* NAND(in, o3): minimum gates (~1 fF load), series nfets raise its trip towards where mn2 takes over
+* NAND(in, o3): minimum gates (~1 fF on in); the series nfets put its trip near where mn2 takes the current
 XMdn1 dn in dn1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMdn2 dn1 o3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMdp1 dn in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 XMdp2 dn o3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
-* ---- pfet steering, the mirror image: y at 1.1 to 1.5 V (|VGS| of W 0.6 at 16 to 100 uA), above the trip ----
+* ---- pfet steering, the mirror image: mp2 (in) and the dump mp2d, W 0.6: y at 1.1 to 1.6 V (|VGS| at 10 to
+* 90 uA, tables pfet L 0.15), above the trip ----
 XMp2 o1 in ye vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6
+* mp2e (o3): cuts the path once the sense inverter has switched
 XMp2e ye o3 y vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4
-* dump to vss through dp = NOR(in, o3): on except while the rising ramp runs
+* dump to vss, gate dp = NOR(in, o3): on except while the rising ramp runs
 XMp2d vss dp y vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6
-* NOR(in, o3): minimum nfets, series pfets (2x) lower its trip towards where mp2 takes over
+* NOR(in, o3): minimum nfets, series pfets 2x; its trip sits low, near where mp2 takes the current
 XMen1 dp in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMen2 dp o3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMep1 dp1 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
 XMep2 dp o3 dp1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
-* ---- nfet legs: unit finger W 4 L 1 (4 um2), ~3 uA at vmid (0.75 uA/um, gm/ID ~17, tables nfet L 1);
-* switch finger W 0.5 L 0.15 next to x (drop ~10 mV); fixed leg 8 units, then 1, 2, 4, 8 ----
-XMnsf x vdd nsf vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=9
-XMnlf nsf vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=9
+* ---- nfet legs: unit finger W 0.84 L 2.01 (1.69 um2, 7.9 fF of gate on vn), ~2.9 uA at vmid (tt), VGS ~0.8 V (L 2.01:
+* at L 2.00 the model bin below stopped KLU at the first transient step, build/line notes);
+* switch finger W 0.5 L 0.15 next to x. Fixed leg 8 units, then b0..b3 with 1, 2, 4, 8 ----
+XMnsf x vdd nsf vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=8
+XMnlf nsf vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=6.72 nf=8
 XMns0 x b0 ns0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
-XMnl0 ns0 vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
+XMnl0 ns0 vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=0.84 nf=1
 XMns1 x b1 ns1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=2
-XMnl1 ns1 vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2
+XMnl1 ns1 vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=1.68 nf=2
 XMns2 x b2 ns2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=4
-XMnl2 ns2 vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4
+XMnl2 ns2 vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=3.36 nf=4
 XMns3 x b3 ns3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=8
-XMnl3 ns3 vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=8
-* ---- pfet legs: unit finger W 4 L 1 (4 um2), ~3 uA (0.75 uA/um, gm/ID ~12, |VGS| ~1.1 V, tables pfet L 1);
+XMnl3 ns3 vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=6.72 nf=8
+* ---- pfet legs: unit finger W 0.92 L 1 (4.2 fF of gate on vp), ~2.2 uA at vmid (tt), |VGS| ~1.2 V;
 * switch finger W 1 L 0.15 next to y ----
-XMpsf y vss psf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=9
-XMplf psf vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=39.6 nf=9
+XMpsf y vss psf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=8
+XMplf psf vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=7.36 nf=8
 XMps0 y bb0 ps0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
-XMpl0 ps0 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4.4 nf=1
+XMpl0 ps0 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.92 nf=1
 XMps1 y bb1 ps1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2
-XMpl1 ps1 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8.8 nf=2
+XMpl1 ps1 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.84 nf=2
 XMps2 y bb2 ps2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4
-XMpl2 ps2 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=17.6 nf=4
+XMpl2 ps2 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3.68 nf=4
 XMps3 y bb3 ps3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=8
-XMpl3 ps3 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=35.2 nf=8
-* ---- sense inverter on o1: the mismatch rule's "output inverter" (n W*L 0.5, p W*L 1.0 um2); trip 0.89 V tt,
-* 0.93 ss, 0.95 ff (half VDD within 4 %), so the rising and falling ramps are alike; 11 fF on o1 ----
+XMpl3 ps3 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=7.36 nf=8
+* ---- sense inverter on o1: the mismatch rule's "output inverter" (n W*L 0.52, p W*L 1.0 um2). Trip 0.88 V
+* at tt, 0.88 at ss, 0.91 at ff (0.49, 0.52, 0.48 of VDD): the rising and falling ramps to it are alike ----
 XMs1n o2 o1 vss vss sky130_fd_pr__nfet_01v8 L=0.2 W=2.6
 XMs1p o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.7
-* conditional keeper: once o2 has switched it drives o1 to the rail it is heading for (in and o2 agree),
-* and lets go as soon as in changes; minimum stacks (~40 uA), only the tail of the ramp
+* conditional keeper: once o2 has switched it drives o1 on to the rail it is heading for (in and o2 agree)
+* and lets go when in changes; ~80 uA stacks rail o1 within ~0.2 ns of the trip
 XMkn1 o1 in k1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
 XMkn2 k1 o2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
 XMkp1 o1 in k2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
 XMkp2 k2 o2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
-* ---- o2 -> o3 -> out: inv2 n 1.5 / p 3.6 drives the output stage and the path switches (~12 fF, fo ~3);
-* output n 3 / p 7 drives the tap (~40 fF with the next cell, dummies and wire): 10-90 % ~75 ps at tt ----
+* keeper stack nodes held while their stack is open (minimum devices): k1 to vdd while in is low, k2 to vss
+* while in is high; otherwise k1 (k2) floats in the operating point, which stalled KLU's transient start, and
+* when in changes each now meets o1 at o1's own rail (no charge shared)
+XMkn3 k1 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XMkp3 k2 in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+* ---- o2 -> o3 -> out: inv2 n 1.5 / p 3.6 drives the output stage, the path switches and the NAND/NOR
+* (~14 fF, fo ~3); output n 3 / p 7 drives the tap (~40 fF: next cell, dummies, wire): 10-90 % ~80 ps at tt ----
 XMs2n o3 o2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
 XMs2p o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.6
 XMon out o3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3

@@ -23,21 +23,33 @@ XMd5p p5 i5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68
 XMe5p z s5b p5 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68
 XMe5n z s5 n5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
 XMd5n n5 i5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
+* n5 to vss and p5 to vdd while input 5 is not selected (they would float in the operating point)
+XMh5n n5 s5b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMh5p p5 s5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 * tristate 6 (same sizes)
 XMd6p p6 i6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68
 XMe6p z s6b p6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68
 XMe6n z s6 n6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
 XMd6n n6 i6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
+* n6 to vss and p6 to vdd while input 6 is not selected (they would float in the operating point)
+XMh6n n6 s6b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMh6p p6 s6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 * tristate 7 (same sizes)
 XMd7p p7 i7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68
 XMe7p z s7b p7 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68
 XMe7n z s7 n7 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
 XMd7n n7 i7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
+* n7 to vss and p7 to vdd while input 7 is not selected (they would float in the operating point)
+XMh7n n7 s7b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMh7p p7 s7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 * tristate 8 (same sizes)
 XMd8p p8 i8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68
 XMe8p z s8b p8 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68
 XMe8n z s8 n8 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
 XMd8n n8 i8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
+* n8 to vss and p8 to vdd while input 8 is not selected (they would float in the operating point)
+XMh8n n8 s8b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMh8p p8 s8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 * output inverter: n 1 / p 2.4, ~10 fF load (pfd input and wire) at about fo3
 XMon out z vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
 XMop out z vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.4
