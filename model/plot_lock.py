@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Plot the lock transient of the loop bench: vctrl and the delay error per reference cycle.
+"""Plot the lock transient of the loop bench: vctrl and the true delay error per reference cycle.
 
 usage: plot_lock.py RUNS_FOLDER OUT.png
 RUNS_FOLDER holds one folder per run of the loop bench (signoff's spec/loop), each with run.log
-(the bench's printed figures, cycle_err_pct_K) and lock.txt (wrdata of vctrl). Each run is a line.
+(the bench's printed figures: cycle_err_pct_K, the true delay of cycle K's edge followed through the
+line) and lock.txt (wrdata of vctrl against time; cycle 0's reference edge rises at 2 T,
+benches/lib/loopnet.inc). Each run is a line.
 """
 import re
 import sys
@@ -29,15 +31,15 @@ def main(folder, out):
             sys.exit(f"plot_lock: {run} has no per-cycle errors or no lock.txt")
         label = run.name.replace("_", " ")
         data = np.loadtxt(run / "lock.txt")
-        top.plot(data[:, 0] / T - 6, data[:, 1], lw=0.8, label=label)
+        top.plot(data[:, 0] / T - 2, data[:, 1], lw=0.8, label=label)
         cycles = sorted(errors)
         bottom.semilogy(cycles, [max(errors[k], 1e-3) for k in cycles], ".-", lw=0.8, label=label)
     top.set_ylabel("vctrl (V)")
     top.set_title("Amrift loop bench: factor 4, switched to 2.5 at cycle 15")
     bottom.axhline(2, color="k", ls="--", lw=0.6)
-    bottom.set_ylabel("|d - T| / T (%)")
+    bottom.set_ylabel("true |d - T| / T (%)")
     bottom.set_xlabel("reference cycle")
-    bottom.set_xlim(0, 46)
+    bottom.set_xlim(-2, 46)
     top.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
