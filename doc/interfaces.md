@@ -44,8 +44,17 @@ The project's own electrical conventions for the ports of the blocks in the arch
   the blocks are final): combiner input, one flop clock (lockdet on t2 t3 t4 t6, retime also on t4),
   fbmux input (t5 … t8, inside vcdl). vcdl adds dummy loads so that every tap is equal.
 - retime bits: `d0 … d3` = band b0 … b3, `d4 … d7` = s5 … s8, `d8 … d15` = e1 … e8 (q likewise).
-  Bank A (q0 … q7, e1 … e4 = q8 … q11) on the first ref ↑ that sees req high; bank B (e5 … e8 =
-  q12 … q15) on the next t4 ↑. rn low resets to sel = 8 (q7 = 1), band = 8 (q3 = 1), en = 0.
+  Bank A (q0 … q7, e1 … e4 = q8 … q11) on the first ref ↑ that sees req high (the capture, t0).
+  Bank B (e5 … e8 = q12 … q15) on the first t4 ↑ after the capture when the old N is 8 or 7, and on
+  the first t4 ↑ after a t4 ↓ that follows the capture when the old N is 6 or 5 (the old edge's t4
+  can come at t0 or after it when the line runs slow at N = 5 or 6). rn low resets to sel = 8
+  (q7 = 1), band = 8 (q3 = 1), en = 0.
+- blank: rises at the ref ↓ before the capture, so the PFD is held before the multiplexer moves; it
+  falls (the PFD's restart) by the new N: for a new N of 8 or 7 on the new edge's t4 ↑, for 6 or 5
+  on the ref ↓ after the capture delayed by a four-inverter chain (0.6 to 1.1 ns over the corners).
+  Either way the restart comes after the last stale fb edge and before the next refd/fb pair
+  (restart bench: least margins 499 ps to the next pair and 652 ps from the last stale edge over
+  tt, ss and ff; the runs are named in the README's results).
 - pfd: `blank` high holds both PFD flops cleared (design review, second round, case 3); `upper`
   forces up = 1, dn = 0; `lower` forces dn = 1, up = 0.
 - reshaper: `rup`/`rdn` high turn the pump's source/sink on; `rupb`/`rdnb` are their complements.
