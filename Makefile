@@ -8,7 +8,7 @@ TT := tt_025C_1v80
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all setup lock test behav switch-up switchwin clean
+.PHONY: all setup lock test behav switch-up logic clean
 all: test
 
 $(VENV)/.done: tools/setup.sh tools/requirements.txt
@@ -38,6 +38,10 @@ behav:
 switch-up:
 	benches/unit.sh benches/loop.sp $(TT) build/switch-up na=5 ea=31 nb=8 eb=136 facb=1 \
 	  | grep -Ev '^(t[a-z0-9]* |dnmax|vcm|cycle_err)'
+
+# The logic's cocotb bench in Icarus (bench logic), alone.
+logic: setup
+	$(PY) tests/run.py
 
 clean:
 	rm -rf build
