@@ -24,9 +24,13 @@ lock: setup
 	$(PY) model/plot_lock.py build/signoff/amrift.sim.loop/spec/loop doc/lock_transient.png
 
 # The sign-off run; SIGNOFF OPEN (all that failed is pending) exits 0, FAIL and ERROR do not.
+# Six runs at a time, not eight: a whole-loop run holds ~3.1 GB, and eight of them ran the 23 GB
+# machine out of memory (the kit's transistors are subcircuits holding 48 binned .model cards each,
+# copied for every instance; Amrift design failures, "the first sign-off run of issue 6").
+JOBS := 6
 test: setup
 	@echo "== pending (signoff/pending) =="; cat signoff/pending; echo
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 	@echo "== pending (signoff/pending) =="; cat signoff/pending
 
 # The behavioural loop, the reference each swap is checked against, at typical from both starts.

@@ -74,7 +74,7 @@ set sc_vdd = "$&cs_vdd"
 .include $ROOT/benches/lib/setcodes.ctl
 let x = (2 + cs_csw + 30)*T + 3*T
 set tstop = "$&x"
-* only the nodes the measures and files below read are kept (all of the loop's nodes took ~3 GB a run)
+* only the nodes the measures and files below read are kept
 save xdut.refd xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 xdut.fb vctrl clk_out xdut.cout xdut.qe1 xdut.qs8 xdut.qb0 xdut.blank xdut.dn
 tran 10p $tstop 0 25p
 wrdata lock.txt v(vctrl)

@@ -58,7 +58,7 @@ let tw0 = (2 + cs_nset)*T
 let x = tw0 + (cs_nper + 1)*T/4 + 2e-9
 set tstop = "$&x"
 set tmx = "$&cs_tmx"
-* only the nodes the measures below read are kept (all of the loop's nodes took ~3 GB a run)
+* only the nodes the measures below read are kept
 save xdut.refd xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 xdut.fb vctrl clk_out vdd#branch
 tran 5p $tstop 0 $tmx
 * ---- true delay of each cycle's edge up to the window's end (benches/lib/cycles.ctl) ----

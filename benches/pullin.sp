@@ -89,7 +89,7 @@ set sc_vdd = "$&cs_vdd"
 .include $ROOT/benches/lib/setcodes.ctl
 let x = (2 + 15)*T + 4*T
 set tstop = "$&x"
-* only the nodes the measures below read are kept (all of the loop's nodes took ~3 GB a run)
+* only the nodes the measures below read are kept
 save xdut.refd xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 xdut.fb vctrl clk_out
 tran 10p $tstop 0 25p
 wrdata lock.txt v(vctrl)

@@ -53,7 +53,7 @@ Sf vctrl vfn hold 0 swhold
 * the combiner's toggle flop is symmetric: start its slave node low, as a real one resolves
 .ic v(xdut.xcomb.y)=0
 .options method=trap klu
-* only the nodes written to compare.txt are kept (all of the loop's nodes took ~3 GB a run)
+* only the nodes written to compare.txt are kept
 .save v(ref_in) v(xdut.refd) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8)
 + v(xdut.fb) v(vctrl)
 .tran 10p {tstop} 0 25p

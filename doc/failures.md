@@ -245,3 +245,820 @@ not run in the loop and are not committed yet.
   combiners) at a 10 ps step over 35 ns a run. Fix: the pre-fix combiner became a mode of the one instance
   (nofix=1), launches end at t0 + 2T (three periods from t0), t0 moved to 11.5 ns, `bypass=1` (figures moved
   at most 0.05 ps), and the 4 -> 3.5 change at 4 of the 8 t_a: 6 to 8 minutes a corner.
+
+## Design failures: bias, refrx, wincmp over temperature (issue 6)
+
+- **bias: a second state cold, 0.47 uA (tt -40 C 1.71 V) and 0.32 uA (ss) against 10 uA** (bias bench with
+  the temperature grid on the committed cell, build/bias/before: tt -40 C gave 0.47, 1.76 and 8.70 uA at
+  1.71, 1.8 and 1.89 V; the line bench first showed 1.74 uA at tt -40 C). Cause: the start-up injector MS3
+  ran from vp (the pfet mirror's gate) into vn. Running, vp (0.63 V) sits under vn (0.69 V), so with st
+  high MS3 took current out of MN1 and fed it to MN2's branch, against the core's loop gain; cold, vn is
+  lower, MS2 (W 1 L 1, a quarter of MN1) could not pull st under MS1's 0.5 to 0.7 uA, and st stayed at
+  1.58 V: a stable low state, reached by the operating point, a 20 ns ramp, a 200 us ramp and pd falling
+  alike. Fix: MS3 pulls vp to vss (it can only turn the mirror on, and adds to MN2's branch, so MN1 gets
+  more than MN2), and MS2 is half of MN1 (W 4 L 2). A stuck state with st high would need MN1 under twice
+  MS1's current, where the core cannot balance; 32 start states (node voltages set by .ic) reach one
+  current at ss -40 C, ff -40 C, tt -40 C, tt 125 C and ss 125 C (gear, 10 us, build/bias/explore/icg_*).
+- **bias: the start-up current stayed on at ss -40 C 1.89 V (st 0.72 V) after the first fix.** Cause: with
+  the core moved to L 2, MS2 (still W 1 L 1) had a higher threshold than MN1 and sank only ~0.8 uA, as
+  much as MS1 at 1.89 V; MS3 then took 0.3 uA out of vp and the sinks read 5 % more at 1.89 V than at
+  1.71 V. Fix: MS2 W 4 L 2 (half of MN1); st 12 mV at every corner.
+- **bias: a constant-gm core alone spreads 2:1 over the grid** (dc temperature sweeps, core current 7.1 uA at
+  ss -40 C to 14.2 uA at ff 125 C; no core sizing came under 1.82:1: build/bias/explore/core.py). Cause:
+  the current rises ~50 % from -40 to 125 C (n*Vt and mobility) and follows 1/R of res_high_po (+-12 %).
+  Fix: a VGS/R current (MC1 in weak inversion, x = VGS, Ic = x/Rc, -25 % over the range) summed with a
+  quarter of the core current: 8.5 to 11.4 uA over tt, ss, ff, -40 to 125 C and 1.71 to 1.89 V (bias
+  bench), 10 uA +-15 %.
+- **bias: a plain pfet diode could not copy the VGS/R current at 1.71 V.** Cause: the follower MC2 sits at
+  x = VGS(MC1) ~0.6 V cold, and a pfet diode on its drain sits a VSG (~1.2 V at ss cold) under vdd, at
+  ~0.5 V: no VDS. Fix: MPz's diode connection runs through the follower MF, so its drain sits ~0.45 V
+  under vdd.
+- **bias: the VGS/R loop rang.** Cause: with Cy at W 4 L 4 (~0.1 pF), x rang after a 0.3 uA kick (its second
+  swing a fifth of the first, ~40 ns to settle, ss 125 C 1.71 V; build/bias/explore/st_ss). Fix: Cy W 10 L 10
+  (~0.65 pF): one swing, no ring, at ss 125 C and ff -40 C.
+- **bias: 520 ns from pd falling to the output within 2 % at ss, against the logic's 640 ns bias wait.**
+  Cause: MA's 2.8 uA charging Cy (0.65 pF) from 0 to 1.3 V, then a 3 MHz output filter. Fix: y precharged
+  to vdd in power-down (z held low, so MC2 has no drain voltage and Rc no current) and Cf W 7 L 7 (output
+  pole back to ~5 MHz): 248 to 301 ns over the three corners; output noise 0.27 % rms of 10 uA over 10 kHz
+  to 100 MHz at tt (the committed cell: 0.33 %).
+- **Bench: string comparison in the control language.** `if $y = fc` compares vectors, not strings (it only
+  warns "vector fc is not available" and goes on), so a branch on a name silently took one side. Fix:
+  `strcmp r $y fc` and `if $r = 0`. The same trap would have hidden a wrong reference current in the bias
+  bench's start-up check.
+- **Bench: a measure that may find nothing.** ngspice prints "Error: measure ... out of interval" for a
+  `when` that is never met (an overshoot level the current never crosses), which fails benches/unit.sh.
+  Fix: the settling time is taken from the vectors (the last sample outside +-2 %), with no measure.
+- **Bench: the last transient sample is not the settled value.** With trap integration and inconsistent
+  initial conditions, the current through a zero-volt meter alternated by up to 7 % from step to step while
+  every node voltage had settled. Fix: the start-up checks take the mean over the last 0.5 us (5 us for
+  the slow ramp).
+- **wincmp: lo's hysteresis rose to 15.8 mV at ss -40 C 1.71 V** (the other comparators and corners 8.3 to
+  11.5 mV). Cause: at tlo = 0.67 V the W 4 input pair's VGS left the tail 10 to 28 mV of VDS cold, in triode at
+  half its current, so gm fell and dI/gm rose. Fix: lo's pair W 16 (four fingers of 4): 9.6 to 10.8 mV over
+  tt, ss, ff at -40, 25, 125 C with the bias block feeding ibw (wincmp bench).
+
+## Design failures: lbias, dcell, fbmux, vcdl (issue 6)
+
+- **dcell: stage-to-stage sigma ~56 ps against the 7 ps budget (rising edge, tt, code 0, I_u 2 uA,
+  tau ~1.18 ns).** Run: a four-cell chain on an ideal bias, 20 kit-mismatch samples (model/corner.py
+  --mismatch, fixed seeds), sigma of the difference of two adjacent cells' delays over sqrt 2
+  (build/line/c3, mc.sh). Cause: found with a per-device VT-shift run (10 mV at each gate in turn): the
+  minimum steering followers mn2 (gate in) and mn2d (gate dn) move the node x by their VT difference
+  when the current changes path, and that charge is taken from o1: -5.9 and +7.3 ps per 10 mV, against a
+  kit sigma_VT of ~55 mV at W 0.42 L 0.15 (the kit's narrow- and short-device factors); the pfet pair
+  mp2/mp2d does the same to the falling edge. The legs themselves give ~4 ps per 10 mV (a leg of
+  8 units), the sense inverter ~5 ps per 10 mV per device. Fix: open. Tried and dropped in this
+  issue (each in build/line/c3): (a) a common cascode between the legs and the two paths, gate at vdd:
+  the cascode leaves saturation near the trip (3 ps per 10 mV of its own VT); (b) a transmission-gate path
+  and a pfet dump, no cascode: no follower mismatch (TG 1.2 ps per 10 mV), but x then swings with o1 and
+  its overlap capacitance adds ~30 % to A, and the falling side failed at ss (pulses merged at 1.2 uA);
+  (c) larger or longer followers: x leaves the window between the legs' saturation and the trip (legs in
+  triode at ss). The cell as committed still has the followers; the taps bench shows the figure (40 to 148 ps, row
+  tap_spacing, pending).
+- **dcell with strong-inversion legs (W 0.42 L 4, for a small vn line) and the follower steering: legs in
+  triode at ss.** Run: build/line/c3 (three-cell chain, ideal bias), ss code 15 at 2.4 to 4 uA a unit: the
+  delay barely fell with current (t_b of the fit 324 ps against 223 ps with the W 4 L 1 legs). Cause: the
+  followers hold x at VDD - VGS, 0.45 to 0.6 V at ss, below the legs' VDS_sat at 2.5 uA (V_ov ~0.5 V).
+  Fix: W 0.84 L 2 units (V_ov ~0.2 V), a quarter of the first cut's gate area; the sigma per unit is then
+  ~3 % instead of 1.7 %.
+- **lbias, first level match of the vn follower: vn 30 mV above the replica diode.** Run: build/line/lbq
+  (operating points over vctrl at three corners). Cause: the follower SFn at L 0.15 had 0.3 V more VDS than
+  its matched diode DSn (DIBL). Fix: L 0.3 for both. Then, at ss, vn fell 13 to 19 mV below the replica:
+  DSn's current source ran out of VSD (en at 1.57 to 1.62 V against VDD 1.71 V). Fix: DSn, SFn (and DSp,
+  SFp) with their bodies on their sources (their own p-wells), 0.1 to 0.15 V less VGS: vn within 3 mV of
+  the replica over the window at tt, ss and ff.
+- **Bench traps.** `.param` values are not readable as `@name[value]` in the control section: a dummy source
+  carries them (`@vkicp[dc]`). Times inside `alter @v[pwl] = [ ... ]` must be written as numbers (10e-9), not
+  with a unit suffix (10n), or the step does not happen. `vector(n)` fills 0, 1, ..., n-1, not zeros.
+- **Kit / bias block (not a line cell).** ibl is 1.74 uA at tt and -40 C and 0.32 uA at ss
+  and -40 C (bias alone with its three pfet loads; op and a 3 us transient agree), against 10 uA at 25 C. The
+  line's floor I_0, the OTA and the followers of lbias all run from ibl, so the line benches at the cold end
+  use an ideal 10 uA ibl (as every line deck does) until the bias block is fixed. (Fixed since in the bias
+  block: its start-up can only turn the core on; see "Design failures: bias, refrx, wincmp over
+  temperature" above.)
+
+### Session of 2026-12-20 evening
+
+- **lbias, OTA-driven vn/vp lines (previous revision): the V-to-I loop OAv oscillated.** Run: a vctrl step
+  lo -> hi at tt with the inner nodes printed (build/line/probe/tt, probe.sp): node g swung 0.55 to 0.69 V and
+  r 0.9 to 1.33 V with a ~1 ns period, still at 20 ns after the step; vn and vp ramped and overshot behind it.
+  The step bench's "90 %" (first crossing, final value a mean over 36 to 40 ns) hid it. Cause: node r (R || R2
+  ~9.5 kOhm, ~0.1 pF) is a pole near the OTA loop's crossover, with the mirror pole m1 above it; doubling the
+  tail moved the crossover further up. Fix: no V-to-I loop: a degenerated low-VT pair (vctrl against VDD/2)
+  whose two drain currents go straight into the two replica nodes (no mirror): s1 settles in ~20 ps.
+- **Degenerated pair, first cut: G 36 % steeper on one side of vm.** Run: build/line/probe/dctt (dc sweep, the
+  sources and I1 printed). Causes, one after the other: body effect (the sources move apart by 0.3 V; fix:
+  bodies on sources); tails in triode at the window's bottom (standard nfet pair, sources at 0.2 V, s1 at
+  0.08 V; fix: low-VT pair, sources at ~0.3 V); a pfet mirror at L 0.18 / 0.36 whose copy ratio followed dn
+  (fix: no mirror: I1 out of dp and I2 out of dn). G's two halves now agree within 2 % at tt.
+- **Replica loop (replica gates on the line, follower from the replica node) rang: 35 to 45 % overshoot,
+  settling 3 to 4 ns.** Runs: build/line/probe (lbias alone with the lines as ideal 2.4 pF and 1.2 pF, which
+  rings as the whole line does: the cells add nothing; the ac loop gain breaking the follower's gate: 31 dB,
+  crossover 1.35 GHz with the phase past -180). Cause: dn's own ~0.1 pF gives the loop its integrator far
+  above the line pole. Tried: larger followers (600 / 400 uA: some help), a diode lift between dn and the
+  follower (an added pole, worse), a series R-C at dn (a slow doublet tail, 5 to 9 ns), ideal follower sinks
+  (no change: not the nb coupling). Fix: 0.15 pF gate capacitors on dn and dp and the 600 / 400 uA followers:
+  6 to 8 % overshoot, within 10 % from 1.6 ns (tt) to 1.9 ns (ss) on that testbed.
+- **The diode-connected replica with a follower (the revision before the OTA) is slow, not unstable:**
+  vn 90 % at 2.0 to 2.3 ns (build/line/lb-tt): the replica diode's own gm/C (~0.5 ns with the lift's and the
+  floor's drains on it) in series with the follower's line pole.
+- **lbias floors, vn's from a direct ibl copy minus the pair's tails: rise/fall 40 % apart at vctrl = 0.**
+  Runs: benches/unit/line_slow.sp at ss 125 C and ss -40 C (build/line/S-ss125, S-ssm40b): vn's floor was the
+  difference of a pfet copy of ibl and two nfet tails, and the tail on the vctrl side starved (s1 at ~0 V)
+  when M1 turned off; pulses merged at t2 to t5. Fix: both floors are copies of nb (fd mirror, with a copy of
+  both tails), and the clamp Mc keeps tail 1 in saturation, taking the missing current from dp, so vn and
+  vp get the same I_floor + I1 + I_c (within 8 % at tt, ss, ff, -40 and 125 C; build/line/probe/opz_*).
+- **RL-2, still open: the cell's own rise/fall skew at the floor current changes sign with temperature.**
+  Runs: line_slow at ss 125 C (S-ss125f): rising stages 1.21 ns, falling 1.37 ns, the pulse widens to 3.65 ns
+  and passes; at ss -40 C (S-ssm40h): rising 1.50 ns, falling 1.20 ns, the pulse shrinks 0.3 ns a stage and
+  is lost at t4. The two lines' currents agree within 8 % there, so the skew is the cell's (most likely the
+  sense inverter's trip moving with temperature, which sets the two ramps' lengths, or the steering's
+  takeover; not yet separated). A copy of the replica of the cells' dump follower in lbias (XMxr, XMyr) did
+  not change it. Fix: open (a balance of vn against vp that follows the cell's trip, e.g. a trip replica in
+  lbias; or a cell change, which this session does not make).
+- **lbias .nodeset hints stopped the whole line's operating point at ss -40 C** (gmin and source stepping
+  failed, then a transient op ran > 5 min; build/line/S-ssm40g). Without them gmin stepping converges
+  (S-ssm40h). Fix: no .nodeset in lbias.
+- **RL-2 at the temperature ends, after SETTLED (benches/unit/line_slow.sp):** ff -40 C (S-ffm40): the
+  longest stage at vctrl = 0, code 0 is 2.03 ns (limit 2 ns), pulses pass, icp 8.0 uA: the clamp current
+  I_c, which lifts the floor at ss, is small where the pair's VT is low, so the floor is ~1.2 uA a unit.
+  ff 125 C (S-ff125): rising 1.70 ns, falling 2.39 ns a stage: the pulse is lost at t1. ss 125 C passes
+  (1.40 ns), ss -40 C loses the pulse at t4 (above). Cause: a floor that depends on the pair's VT (I_c), and
+  the cell's rise/fall skew at low current that changes sign with temperature. Fix: open. A next revision
+  would make the floor a fixed copy only (no clamp share; floor fingers 6 -> ~10) and balance vp against vn
+  with a replica of the cell's trip, or fix the skew in dcell.
+- **vn noise: 0.33 mV rms (10 kHz to 100 MHz, tt, lock point vctrl 0.888 V; lbias alone with the lines as
+  ideal caps, build/line/probe/nz_cur), against 0.066 mV for the committed lbias in the same fixture (x5)**
+  (the OTA revision: 0.20 mV; the diode-and-follower revision: 0.35 mV). Cause: the reference at dn is
+  I_floor + 2 It - I2: the noise of the 2 It copies (XMqt, XMfd / XM0n) and of the tails (XMt1, XMt2) and
+  of the nb diode all land on the 16 replicas' ~40 uA (the largest parts, build/line/probe/nz_cur2).
+  Fix: open (feed dn with a copy of I1 instead of 2 It - I2, and a filter on nb).
+- **Operating point of the whole line at ff -40 C (line.sp's lock run, after the three sweeps) and at ss
+  -40 C (line_slow's RL-2 run) after GAIN SETTLED: gmin and source stepping failed and the transient op ran
+  > 15 min** (build/line/L2-ff, S2-ssm40; both stopped at 23:07 without figures). Before the icp change the
+  same ss -40 C run converged by gmin stepping (S-ssm40h). Cause: not found (no .nodeset now; the cells'
+  floating stack nodes are held). Fix: open; the ff table (K_dl, beta at ff) is missing for it.
+
+## Design failures: retime, pfd (the PFD restart, RL-3)
+
+- **The PFD restarted on the new edge's t4 for every change: after the next refd at N = 5 and 6 with long
+  line delays, and one stage before the own fb edge at N = 5's short ones (benches/restart.sp, 12-switch
+  version, on the committed retime, tt, build/restart/old-tt: restart margin -456 ps at 5 -> 6 with
+  d = 1.51 T, -342 ps at 5 -> 5 with 1.25 T, -266 ps at 6 -> 5, -188 ps at 7 -> 5, -133 ps at 8 -> 6 with
+  1.51 T; +99 ps at 8 -> 5 with 0.61 T; 14 wrong up/dn pulses over 24 switches).** Cause: blank fell about
+  0.3 ns after t4, and t4 comes four stages after cell 0 while the next refd comes one stage after T: the
+  release passes that refd above d = 1.2 T at N = 5 and 1.44 T at N = 6, and at the short end of N = 5
+  only one stage (0.6 ns) is left before the own fb edge. Fix: the restart by the new N. For 8 or 7, the
+  new edge's t4 (the old edge runs N_old stages ahead of it, so it passes tap N_new by the time the new
+  edge passes tap N_new - N_old <= 3); for 6 or 5, the ref fall after the capture delayed by a
+  four-inverter chain (the stale edges are over by about 2.6 ns, the next pair comes at 0.58 T + tau or
+  later). Same bench on the new retime: restart margin 696 ps tt, 499 ps ss, 844 ps ff, stale margin 828,
+  1062 and 652 ps, no wrong pulse (build/restart/f-tt_025C_1v80, f-ss_125C_1v71, f-ff_n40C_1v89).
+- **blank rose with the multiplexer's move, so the mux's own rising edge set the PFD's dn flop when N fell
+  (same run on the committed retime: 8 to 20 ps from blank's rise to that edge at 8 -> 5, 6 -> 5,
+  7 -> 5, 8 -> 6 and 8 -> 7, a wrong dn pulse each).** Cause: blank (ta XOR tb) and sel both come from
+  bank A's clock through a flop and one to three gates, and the pfd needs two more gates (blankb, rst)
+  to clear its flops. Fix: blank also holds while EN is set, from the ref fall before the capture (hold
+  margin 2.6 ns or more at every corner on the new retime).
+- **Bank B and blank took the old edge's t4 when N = 5 ran slow (committed retime, restart bench outside sign-off
+  with the old N's delay at 1.06 T, dold=1.06, lower ends, tt, build/restart/orig-dold6: at 5 -> 5, 5 -> 6,
+  5 -> 7 and 5 -> 8 the PFD restarted 0.82 to 0.91 ns after t0, before the stale edges: stale margin
+  -198 to -1128 ps, 8 wrong pulses; at 1.03 T, build/restart/orig-dold, the edge still came before the
+  capture's toggle).** Cause: the edge launched a period before t0 passes tap 4 at t0 - T + 5 d_old / N_old:
+  at t0 for N_old = 5 at lock, after it when the line is slower (up to 0.28 T at N = 5, and at N = 6 above
+  1.2 T); TB copied ta on the first t4 rise after the capture, and bank B loads with it, so en8 would come
+  on before the stale tap-8 edge of design review DR-1 as well. Fix: for an old N of 6 or 5, bank B and
+  the t4 restart wait for a t4 fall after the capture (flop TF; the old edge's fall comes 0.17 T or more
+  after t0 for d_old down to 0.86 T, and before the new edge's rise), and no flop samples a signal that
+  moves at t0 on that edge. New retime, dold=1.06: stale margin 747 ps, no wrong pulse
+  (build/restart/new-dold6).
+- **Restart instants differ by about 100 ps with the capture's polarity.** Cause: ta's two directions
+  reach blank through different gate counts (tsel's inverter on one side of the XOR). Left as it is: the
+  bench's switch order gives each binding case the slower polarity where it binds (7 -> 5 at the lower
+  ends, restart at 0.87 ns after the ref fall at tt) and the faster where the stale edge binds (5 -> 6 at
+  the upper ends).
+- **pfd: qbu and qbd float at DC** (found in the loop bench's operating point, RL-7:
+  the loop's operating point needed true gmin stepping). Cause: with refd (fb) low and n1 precharged,
+  only off devices touch qb. Fix: a half keeper of two minimum pfets in series, gated by qu (qd) and by
+  refd (fb), so that qb high is the only DC state there and the keeper barely fights the flop's set.
+  The keeper as proposed (one pfet W 0.42 L 1, gate on qu) made refd-to-up 16 ps slower at tt
+  (111 -> 127 ps, benches/unit/pfd.sp, build/restart/pfd-tt_025C_1v80 against pfdo-tt): its 3 fF of gate
+  on qu. Final: 118 ps tt, reset pulse 151 / 201 / 119 ps (tt / ss / ff), skew under 0.8 ps.
+
+### Bench notes (benches/restart.sp, benches/unit/retime.sp)
+
+- **blank's rise searched after t0 found the next switch's.** After the fix blank rises at the ref fall
+  before the capture; the first restart-bench run (build/restart/new1-tt) measured every restart 12 to
+  18 ns late. Fix: blank's rise is searched from the reference rise before t0, and a rise later than
+  t0 + 2 ns is an error.
+- **`repeat $var` inside a loop body does not see the variable** (it is expanded when the block is read:
+  "nns: no such variable", one tap followed instead of N). Fix: a `while` on a vector. `$nos->` reads
+  the variable "nos-": text after a variable is separated by a space.
+- **An operating-point plot has scalars:** `v(pe)[0]` fails there ("indexing a scalar"); `v(pe)` works.
+- **A reset pulse of the pair before, under way when blank rose, counted as a wrong pulse** (ss, upper
+  ends, 6 -> 8, build/restart/r-ss_125C_1v71; the dn rise crossed 50 % 6 ps before blank did, but the
+  first point above it came after). Fix: a rise counts from the time point before it.
+- **50 ps maximum step moved the restart instants 30 to 50 ps late against a 10 ps step (25 ps: 7 to
+  10 ps; tt, upper ends, build/restart/h50, h10).** The bench keeps 25 ps.
+- **Unit bench: ideal t4 at ref + 0.5 T had the old edge's t4 fall at t0** (for an old N of 6 or 5 the
+  new retime then waits for the next fall: bank B a period late). No line in the active region does
+  that (the fall comes 0.17 T or more after t0); the bench now uses t4 at ref + 3.1 ns and + 4.8 ns.
+  Its blank window after the ref fall was 1 ns; at ss the restart of the slower polarity is 1.0 to 1.1 ns
+  after the ref fall (build/restart/rtu-ss, retime_errors = 2): widened to 1.5 ns.
+- **Run time over the 7 minutes asked (not met on this machine).** The final bench took 7 m 48 s (tt),
+  8 m 23 s (ss) and 9 m 34 s (ff) of CPU a corner while 11 to 14 runs shared the 8 cores
+  (build/restart/f-*; about 1,000 devices, 900 of them the retime, over 302 ns at a 25 ps step). Cut so
+  far: captures 2 T apart on the lower ends (3 T are needed on the upper ends, where the next refd's cell
+  0 runs at the new delay), 11 switches (the shortest chain through every change the bench must hold),
+  the reshaper's input inverters as the pfd's load instead of the reshaper, bypass=1. Ideal taps as PWL
+  sources instead of behavioural ones were slower (more breakpoints); a 50 ps step saves a quarter but
+  moves the restarts 30 to 50 ps. Not yet timed on a free core.
+
+## Design failures: the whole-loop benches (loop, pullin, period, benches/lib)
+
+- **Loop bench: 35 minutes a run (RL-6).** Cause, measured on the committed deck (HEAD cells, tt, outside sign-off with
+  benches/unit.sh, ngspice rusage): each of its 17 band-search and start trials ran on the whole loop, with an
+  alterparam and a reset (13 to 16 s of subcircuit expansion of the 395,000-line deck each), an operating point
+  of the whole loop (25 to 90 s: direct Newton and dynamic gmin stepping fail, true gmin stepping converges) and
+  an 18 ns transient of the whole loop (2,340 devices). Fix: the trials run on a second circuit, the line alone
+  as the loop holds it (benches/lib/mksearch.sh, lineload.spice, searchnet.inc), in one transient with stops
+  (benches/lib/search.ctl); the whole loop is parsed once, and solves one operating point and one transient.
+- **ngspice: a `.if` anywhere in a deck that loads the sky130 models leaves the models' parameters undefined**
+  ("Undefined parameter [rrdl]", "[cp1f]" ..., a fatal error before any analysis; even `.if (1)` around one
+  resistor, at the top or inside a subcircuit). So a search mode and a run mode of one netlist cannot be chosen
+  by `.if` and alterparam. Fix: the search is a second circuit, sourced from the control section.
+- **Search circuit: no edge ever left cell 0.** Cause: the deck's supply source stays with the deck's own
+  circuit; the sourced second circuit had no Vdd, so every node in it sat near 0 V. Fix: searchnet.inc carries
+  its own Vdd.
+- **ngspice: after `source` of a second circuit, `reset` reloads the last sourced deck**, not the current
+  circuit's (one global copy is kept for reset). So the run cannot take the search's codes by alterparam and
+  reset. Fix: benches/lib/setcodes.ctl alters the band sources' PWL and the hold source's DC value in place.
+- **Search: a single edge after a step gave the wrong band.** Cause: the line is not settled on the first edges:
+  the first edge after the operating point runs 1.2 % slow (code 8 at VDD/2, tt: 1.0115 T, then 0.9992 and
+  0.9986 T), after a band change the delay is off by up to 3 % for 3 to 4 edges, after a 0.2 to 0.3 V step of
+  vctrl for 5 to 6 edges (HEAD lbias, whose vn settles in about 8 ns: RL-5). Code 8 read over T on its first
+  edge and under T settled, which turns the successive approximation. Fix: a trial takes edges until settled:
+  one edge over 8 % of T from T (a band decision a few % cannot turn), else two edges in a row within 0.15 % of T.
+- **Search: a launch skipped.** Cause: ceil((30.5 + 1.5 - 2) ns / 10 ns) is 4 in floating point. Fix: the
+  launch index is taken with a margin of 1e-6 of a period.
+- **Search: the start's secant steps oscillated** (vctrl 0.7224, 0.7161, 0.7088 V gave 1.2855, 1.2922, 1.3170 T
+  against 1.3 T). Cause: points 6 mV apart carry +-4 ps of step noise (next note), so their slope was 25 % off.
+  Fix: regula falsi on 1/d between the nearest points on either side of the target (Illinois rule), to within
+  0.5 % of T.
+- **The line's delay depends on the transient's largest step** (line alone, code 9 at VDD/2, tt, edges 2 to 8):
+  0.9706 T constant to 1e-5 at 10 ps, 0.9716 T at 5 ps; 0.9647 T +- 0.0009 at 25 ps; 0.957 T +- 0.005 at
+  50 ps; 0.94 T +- 0.01 at 100 ps; trtol = 1 gives 0.968 T +- 0.001 at 25 to 100 ps for 1.7 times the CPU. So a
+  larger step is no way to a faster loop bench, and a period error at 25 ps would carry about 8 ps of step noise:
+  the period bench runs at 10 ps (its search too).
+- **RL-7, the loop's operating point: the PFD's qbu and qbd float.** Cause: in a TSPC flop, while refd (fb) is
+  low and n1u (n1d) is precharged high, qbu (qbd) is connected to nothing but off devices; at DC it sits where
+  leakage puts it (1.755 V at tt). With the whole loop (HEAD cells, vctrl held at 0.9 V) direct Newton and dynamic
+  gmin stepping fail and true gmin stepping converges in 92 s of analysis. Fix (in cells/pfd.spice, the restart
+  pfd's owner; proposed there): a half keeper on each, a pfet W 0.42 L 1 from vdd to qbu with its gate
+  on qu (qbd, qd), which holds the reset state and is off once the flop is set: the same operating point then
+  converges by dynamic gmin stepping (44 s; 96 s against 106 s with vctrl held at 0.35 V).
+- **Search, quiet mode: a measure failed on a tap still high from the edge before** (HEAD cells, pullin,
+  vctrl near 0.5 V: the pulses widen down a slow line). Cause: the check before each measure was a max over the
+  window, which the earlier pulse's tail passed although this edge had not come. Fix: a rise is taken as come
+  only if a point above VDD/2 follows a point below it, both after the previous tap's rise (a vector test:
+  integ of the low points, benches/lib/follow.ctl).
+- **Search, pull-in start: 43 edges (335 ns of line) to find vctrl for 1.9 T** (working-tree line, tt,
+  signoff sim pullin n=8 long=1, build/loopbench/so_pullin_n8l1). Cause: the new lbias holds I_u at a floor up
+  to about 0.5 V, so the delay is flat (2.08 to 2.09 T) from 0 to 0.48 V and steep above; regula falsi on 1/d
+  kept landing on the flat stretch (0.08, 0.22, 0.41 V). Fix: a bisection step once the same end has been
+  kept twice running.
+- **Loop bench: cycle 15's fb edge is not its own.** Cause: the switch's reference edge moves sel about 0.3 ns
+  after it, before the old edge reaches tap 8 (one stage after that edge), so fb follows tap 5, which is high,
+  and rises at the select change. Fix: where fb rises more than 0.5 ns after t_N, the delay is t_N - refd plus
+  the multiplexer's delay of the cycle before, with a note in the log (benches/lib/cycles.ctl).
+- **Loop bench: min_pulse_pct 32.4 % at tt from +0.3 on the committed cells** (build/loopbench/loop/tt_p).
+  Cause: the edge after the switch ran 13.3 % slow, and at factor 2.5 the half-period from tap 5 to the next
+  tap 1 is T - 4 tau, (0.5 - 2 e) of the new period for a delay error e; dn_late = 1 in that run: the committed
+  retime restarts the PFD after the next refd (RL-3) and its dn slows the line. On the working tree (the
+  reworked retime of RL-3) the same run gives 43.05 % (build/loopbench/wt/loop_tt_p).
+- **Loop bench: dn_late read 1 for 4 -> 2.5.** Cause: when N falls, swdet's fdn forces dn by design up to the
+  ref fall and a little after it (the check window starts at T/2 + 150 ps). Fix: dn_late is checked where N
+  rises (design review DR-1's case), and a note says so otherwise.
+- **Loop bench: bypass = 1 stops the line** (whole loop, HEAD cells, tt, 60 ns: refd crosses VDD/2 once
+  against 22 times without it; build/loopbench/speed/tmwb25p), and reltol = 2e-3 with vntol = 1e-4 moves fb's
+  edges by up to 26 ps and vctrl by 2.9 mV within 60 ns. Neither is used to cut the run time.
+- **Pull-in bench: the planted lock-detector fault (no force) does not fail from 1.9 T.** On a copy with
+  faults/lockdet_no_force.patch, pullin n=8 long=1 (start 1.897 T, build/loopbench/fault_run) settled to
+  0.003 % at cycle 15, and n=5 long=1 (start 1.890 T, build/loopbench/s3/fault_n5l1) to 0.20 %; vctrl stays
+  flat after cycle 0's edge until the next refd and then rises (up first). Cause: the PFD is restarted before
+  the next refd (RL-3), so the first edge it meets is refd; a tristate PFD that starts on refd pairs fb edge k
+  with refd k + 1 while the delay is under 2 T and pulls in by itself. Only from beyond 2 T does a refd-first
+  start pair fb edge k with refd k + 2 and settle at 2 T, which the lock detector's upper force must turn. So
+  design review RL-1's test case (near 1.9 T) cannot show this fault. Fix: a third start, long = 2, beyond 2 T
+  (2.3 T, on the slowest code, 0), where the fault is checked.
+- **Pull-in from vctrl = 0 misses cycle 15** (pullin n=8 long=1, tt, the working-tree line of 21:03,
+  build/loopbench/s3/pullin_n8l1): start 1.759 T (code 9, vctrl 0); the lock detector's upper force raised vctrl
+  by about 27 mV a cycle, 0 to 0.40 V by cycle 15, while the delay stayed at 1.74 to 1.76 T: err15 74 %.
+  Cause: the line's delay is flat over the floor of I_u (vctrl 0 to about 0.5 V), and the force's current
+  (I_cp/4, with I_cp proportional to I_u at its floor) is small. Fix: the line's and the pump's (lbias's floor,
+  or the force's current); reported, not made here.
+- **Search on the working-tree line of 21:13: code 0 at vctrl 0.7 and 0.85 V let no edge reach fb within 8 T**
+  (the line stopped), and the next trial, at 0.89 V, read 6.7, 5.7, 4.7, 3.7, 2.7, 1.7 T: launches made while
+  the line was stopped each met the first edge that came through (build/loopbench/s3/pullin_n8l2, stopped). A
+  stopped line has no true delay; the start beyond 2 T waits for the settled line (RL-2 is the line's).
+- **switch-up search on the working-tree line of 21:13: N = 5, code 0, stops between vctrl 0.764 and 0.774 V**
+  (1.28 T at 0.774 V; at 0.764 V no edge reached fb within 8 T), and code 0 gives only 1.04 T at VDD/2, so the
+  search for a 1.3 T start took 43 edges and ended 1.4 % short (build/loopbench/s3/switchup). The line's
+  (RL-2); the bench's start waits for the settled line.
+- **RL-6, where the loop bench's time goes** (tt, whole loop, 30 ns of transient, ngspice rusage,
+  build/loopbench/s3/prof): 1,371 time points (46 a ns: the 25 ps largest step sets nearly all of them),
+  4.8 Newton iterations a point, 13.5 ms an iteration, of which 75 % is device evaluation (2,340 devices) and
+  10 % factoring; the operating point 329 iterations. abstol 1e-10 changed nothing (6,546 iterations against
+  6,551, fb edges within 1.3 ps). So a whole-loop run costs about 4 to 5 CPU-s a ns of transient, and the loop
+  bench's 250 ns about 1,240 s; with the search (245 s) 1,485 s at tt, against 15 minutes.
+- **Search: 25 trial edges at vctrl = VDD for a start out of reach** (pullin n=5 long=0, tt, working-tree line
+  of 21:25, build/loopbench/s3/pullin_n5l0, stopped): the N = 5 band search ends on code 0 (0.974 T at VDD/2),
+  and code 0 reaches only 0.643 T (1.7 V) against the 0.6 T start; each next step was clamped to 1.8 V again.
+  Fix: a step clamped to the rail the last trial already had ends the search (the start is the nearest trial),
+  and pullin's long = 0 start is then the code's shortest delay (vctrl within 0.15 V of VDD), with a note.
+- **switch-up (2.5 -> 1): the half-periods were counted from tap 8, which at N = 5 is not the closing tap**
+  (build/loopbench/s3/switchup, tt): tap 8's rise 0.92 ns before t0 was taken as the origin, so two half-periods
+  of the old factor (1.0 and 0.69 ns) were counted: min_pulse_pct 13.8. Fix: the origin is the rise of tap na
+  (the old state's last enabled tap) at the switch. From tap 5 (0.77 ns after t0; its output edge 1.19 ns) the
+  half-periods in that run are 2.41, 2.31, 2.47, 2.34 ns ...: 46.2 % of 5 ns, outside sign-off from switch.txt. The
+  0.69 ns pulse before it (tap 4 to tap 5 of cycle 15's edge, from 0.50 ns after t0) is the old factor's, made
+  short by the band change (code 0 -> 8) under the edge in flight.
+- **switch-up: cycle 1 at 2.16 T** (same run): after cycle 0's application from reset (sel 8 -> 5, N falls)
+  vctrl falls 0.779 -> 0.738 V from 0.2 to 0.7 T after cycle 0's edge (the span of swdet's N-falling dn force,
+  up to the ref fall and a little after; dn itself was not saved), below the 0.764 V where code 0 stops that line; the lock detector's upper force brings it back (c2 18 %, c4 0.95 %,
+  c14 0.13 %). The line's cliff is the line's (RL-2); the force on a start from reset is the restart/lockdet
+  owners' to judge.
+- **Loop at ss from -0.3: the start is out of reach** (settled line of 21:51, before GAIN SETTLED,
+  build/loopbench/s3f/loop_ss_m): the N = 8 band search ends on code 8 (1.010 T at VDD/2), and code 8 is flat
+  at 0.80 T from 1.45 to 1.71 V (0.8032, 0.7990, 0.8005 T), so no vctrl gives 0.7 T and the run fails. The
+  loop then ran from 0.80 T: 19.8 % falls by under 1 % a cycle up to cycle 4 (vctrl has to cross the flat
+  stretch first), then locks (c12 0.19 %, err15 0.33 %, err45 0.012 %, overshoot 1.91 %). The line's tuning
+  range at ss (its upper end flat above 1.45 V) is the line's.
+- **switch_min_pulse at ss, attempt 2: 36.3 %** (same run, from 0.80 T): the shortest half-period comes 16.3 ns
+  after tap 8's switch edge, in cycle 19, a closing half-period (tap 5 to the next tap 1, T - 4 tau) shortened by
+  the delay error, which rose after the switch (c16 1.44, c17 4.80, c18 5.92, c19 3.92, c20 1.97 %): vctrl fell
+  28 mV on cycle 16 (dn from 0.28 to 0.73 T after t0, the span of swdet's N-falling force) and 32 mV more on
+  cycle 17, then rose 12, 19 and 11 mV on cycles 18 to 20: the loop overshoots after the switch, as in RL-5
+  (the line follows vctrl a cycle late); 0.5 - 2 x 0.059 = 38 % is the half-period that a 5.9 % error leaves.
+- **Pull-in from vctrl = 0 on the gain-settled line: err15 60.1 %** (pullin n=8 long=1, tt, started 22:21,
+  build/loopbench/s3f/pullin_n8l1): start 1.638 T (code 6, vctrl 0); the delay stays at 1.59 to 1.61 T for all
+  15 cycles while vctrl ramps at a steady 26 mV a cycle (0 to 0.40 V by cycle 15): the lock detector's upper
+  force, up held at the weak current (I_cp/4), in place of the PFD's up pulses (about 0.6 T a cycle at full
+  current) which moved the faulted copy's loop faster on an earlier line (build/loopbench/fault_run: 1.2 % by cycle 4); and the line's delay is
+  flat over the floor of I_u. Cause: the force is weaker than the PFD it overrides, over a stretch of vctrl
+  (about 0.45 V) where the delay does not move. Not fixed here: the owners of lockdet/cp (the force's current)
+  and lbias (the floor).
+- **switch_min_pulse at ss from +0.3 on the gain-settled line: 38.56 %** (build/loopbench/s3f/loop_ss_p): again
+  a closing half-period (tap 5 to the next tap 1) in cycle 19, 16.2 ns after tap 8's switch edge; errors
+  c16 0.31, c17 4.52, c18 5.12, c19 3.82 %. vctrl falls 18 mV on cycle 16 (0.28 to 0.72 T after t0, the span
+  of the N-falling force) and 17 mV more on cycle 17 at a steeper slope (a PFD dn: edge 17 early), then rises
+  from cycle 18 (edges late). A swing from 4.5 % early to 5.1 % late in one cycle for 17 mV is more than the
+  line's gain gives, so edges 16 and 17 are read as running on the line's settling after the band change
+  (code 8 -> 0; RL-5: the bias lines lag), and the loop is left with the line late once it has settled;
+  inferred from vctrl and the errors, not from the line's bias nodes (not saved).
+- **Fault lockdet_no_force from beyond 2 T: seen** (faulted copy of the gain-settled tree, pullin n=8 long=2, tt,
+  build/loopbench/s3f/fault_n8l2): start 2.299 T (code 0, vctrl 0.645 V); the loop settles at 2 T, d15 2.014 T,
+  err15 101.4 % (the row fails on the true delay). The clean run from the same start was not made (time).
+
+## Design failures: the line and taps benches
+
+Short notes, each with what failed, its cause, the fix and the run that showed it. Runs named
+`build/linebench/...` were made with benches/line.sp or benches/taps.sp on this machine.
+
+### Bench traps (ngspice control language and numerics)
+- **A vector made with `vector(n)` is not zero.** It holds 0, 1, ..., n-1, so a flag vector left
+  unset for an N without a lock point read as "in the window" and its factors as measured. Fix: every
+  bookkeeping vector is made as `0*vector(n)`.
+- **An index built from vectors on the left of `let` does not parse** (`let tt[slev[m]*16 + scode[m]]
+  = ...`: "Unable to parse index expression"; the tuning table came out as the vector's initial
+  values). Fix: the index is computed into a scalar first. Likewise `$&v[i]` is not expanded inside
+  `echo`: the element is copied to a scalar.
+- **Scalars made after a `tran` die with `destroy all`.** The taps deck lost the search's figures
+  (tau at lo, icp at both levels) and every later expression was "RHS invalid". Fix: the results of
+  each run go into vectors made before the first analysis (the const plot).
+- **Step size and bypass move the line's delays.** On the committed line (commit 0f7128c cells,
+  tuning run of benches/line.sp at tt, two levels): a 50 ps maximum step instead of 25 ps moved
+  per-stage delays by up to 25 ps (3 %), `option bypass=1` after the operating point by up to 6 ps,
+  reltol 2e-3 by up to 5 ps; bypass from the start left t8 stuck near 0.87 V (wrong operating
+  point). Fix: the benches keep the 25 ps maximum step, the default reltol and no bypass.
+- **A same-wavefront test at 0.45 T threw away real stage delays.** The search counted a stage
+  delay only if the next tap rose within 0.45 T (2.25 ns); on the committed line at ss just after a
+  vctrl step, stages took 1.5 to 2.8 ns, so a search segment had no sample and the taps deck stopped
+  ("no stage-delay sample in search segment 1", MM seed 5, ss_125C_1v71, build/linebench/tpss5).
+  Fix: a next edge counts up to 0.8 T (a merged pulse shows up one period later, above it).
+- **Lock-detector outputs read across a sel change.** At N = 7 and 5 the read period of the last
+  duty block ran into the next segment, whose sel change moved upper ("detector outputs moved within
+  the read period", ld_check_errors = 2, build/linebench/full3). Fix: duty blocks of two periods
+  (the bits read in the second were taken in the first) that end before the segment does.
+- **Lock timing on an unsettled bias.** The committed lbias moves vn to 90 % in 8 ns; a refd -> fb
+  timing 2.5 ns after the vctrl step read 4 to 5.5 % off, so the one secant step left N = 5 at
+  -2.6 % and its factor periods 4 % off (build/linebench/full4). Fix: the verifying run times the
+  wavefront launched 7.5 ns after its change (its lock_d_ps_N and lock_err_pct show what is left),
+  the timing run the one launched 3 ns after (the reworked lbias settles within 1.5 ns, RL-5; on
+  the reworked line the first pass was 1.0 to 1.2 % off and the second 0.24 % at tt, 0.05 % at ss).
+
+### Design failures the benches showed on the committed line (commit 0f7128c's cells; the line is
+being reworked at the time)
+- **Tap spacing with mismatch: 90 to 108 ps** (taps deck, tt, one sample with seed 3; no mismatch:
+  19 ps), against 35 ps. Stage delays along the line ran 595 to 774 ps at N = 8. The line's rework traced it to the minimum-size steering followers (sigma about 56 ps a stage).
+- **The line stops at vctrl = 0** (line bench, tt: line_merged = 1; icp_v0_fit_v = 0.21 V, the
+  zero of I_u above ground): RL-2, being repaired in lbias. At ss the committed line already stalls
+  near the window's bottom (stages up to 2.8 ns at code 8, 0.667 V; a reference pulse swallowed).
+- **Factors missed at N = 7, 6, 5** (line bench, tt: factors_missed = 4, factor errors 3.8 to 10 %,
+  spacing_sys_ps 31 ps, build/linebench/full4; ss: factors_missed = 3, 15.6 % at factor 3.5 and
+  15.3 % at 3, build/linebench/head-line-ss). Causes: the committed dcell's stage delays vary along
+  the line by about +-25 ps (self-steering dumps, doc/failures.md), and in those runs the lock point
+  was still 1 to 2.6 % off (the secant on an unsettled bias, above).
+- **Band cover at ss misses the extraction margin** (line bench, ss: fastest_ps 504, so a line
+  extracted 25 % slower would be at 630 ps against 590; DR-10 asks 470 ps at ss on the schematic).
+  Adjacent codes are not monotonic at ss (nonmonotonic = 4, step_max_pct 23 %), partly the committed
+  lbias's 8 ns settle after each vctrl step in the tuning run.
+- **The taps search's lock point drifts under mismatch** (taps deck, reworked line: lock_err_pct 5.2
+  to 14 % over three tt samples and two ss samples, build/linebench/so-taps-tt3, so-taps-ss2). Cause: a search segment holds only 2 to 5 stage-delay samples, drawn
+  from whichever stages the edges are in, so with stage delays 15 % apart (cells 3 and 4 of that
+  sample) the code's delay estimate moves by several %. Fix: the spacing error is taken against the
+  measured d/N and scaled by T/d to the lock point (stage delays scale about as 1/I_u); a second
+  timing pass (as in the line bench) would remove it at about 40 % more run time.
+
+### What the benches showed on the reworked line (working tree cells of 17:22, not yet settled;
+signoff sim, build/linebench/so-line-tt, so-line-ss, so-taps-*)
+- **Longest stage at the limit** (RL-2: under 2 ns at ss): line bench, code 0, vctrl 0: mean stage
+  1947 ps at tt, 1985 ps at ss, its slowest single stage 2004 ps at ss.
+- **t_b above budget at ss**: 206 ps (tb_ps, fit tau = A/icp + B at the N = 8 lock code) against
+  the architecture's 150 ps.
+- **Tap spacing with mismatch**: 95 to 128 ps over three tt samples, 113 and 161 ps over two ss
+  samples (signoff sim --samples 3 and 2, before the T/d step above), against 35 ps; in tt sample 2
+  cells 3 and 4 ran about 15 % faster than the rest at every N. The cell's mismatch is the cell's
+  open item. Systematic
+  part: 7.6 ps at tt, 4.1 ps at ss (line bench spacing_sys_ps; DR-8 budget 5 ps), 7.25 ps at tt in the
+  taps deck without mismatch (even taps about 7 ps slower than odd ones).
+- **The taps deck's lock point missed by 9.6 % at N = 5 without mismatch once lbias changed**
+  (working tree lbias of 18:18, build/linebench/so-taps-final: lock_err_pct 9.6, and the first stage
+  of the N = 5 wavefront 50 ps slower than the rest, so spacing_err_ps 22 ps with no mismatch).
+  Causes: the search fitted icp between lo and vmid, where the reworked lbias need not be linear
+  near its floor, and the timed wavefront left 3 ns after a large vctrl step, before the bias lines
+  had settled. Fix: the search's second level is hi (0.61 VDD), and each lock point is held three
+  periods with the wavefront launched 7.5 ns after the change followed.
+
+### Session of 2026-12-20 evening: cost, search and lost edges
+- **Both benches cost too much for CI** (line 20 to 27 CPU-min a corner against 10, taps 2.5 to
+  3.5 CPU-min a sample against 1.5). Nearly all of it is device evaluation at the 25 ps maximum step
+  (a 30 ns transient of the line bench's 1,225 devices: 1,290 points, 6,400 Newton iterations, 50 of
+  65 s in matrix load; build/linebench/exp/r25), and the step cannot grow: on the same line a 12.5,
+  25, 50 and 100 ps maximum step gave 551.5, 549.1, 538.1 and 530.1 ps a stage (build/linebench/exp/r_*),
+  and trtol = 1 with a 100 ps step costs as many points as 12.5 ps. So the fix is fewer simulated ns
+  for the same figures. Line: two tuning levels (lo, hi) instead of three, with the fit checked at the
+  four lock points inside the window (lock_err_first_pct, fit_check_ps); code segments 3.6 ns with a
+  0.4 ns guard (4.2 ns for codes 0..3 at lo, 4 ns for codes 8..15 at hi, where a wavefront leaves the
+  line idle for T - 9 tau); the first level and the first lock timing from the operating point; factor
+  windows in ns (0.8 ns + npd + 2 half-periods) instead of whole periods; the longest delay held at 45
+  and 55 % duty only. 338 to about 300 simulated ns; 671 CPU-s at tt on the first cut of it
+  (build/linebench/l2-tt). Taps: a new search (below) and a spacing run of two periods a lock point,
+  the first from the operating point: 140 to 72 simulated ns, 79 CPU-s a sample (3 tt samples,
+  build/linebench/t4-tt3). From the operating point and one period later the same setting's
+  wavefront agreed within 2 ps a stage and 0.2 ps over eight stages (mismatch sample, dbg3).
+- **The taps search's lock point drifted 5 to 14 % under mismatch** (previous session). Fix: the search
+  follows one whole wavefront through all eight taps at each of three settings (code 8 at vmid and
+  hi, code 4 at vmid), so every stage of the sample is in the N-stage delay it fits (D_N = a_N r(c)/icp
+  + b_N, r(c) = 16/(8 + c) from the leg count, corrected linearly by code 4). lock_err_pct 0.41 to
+  1.29 % over three tt samples (build/linebench/t4-tt3), 0.54 % without mismatch (t3-tt0).
+- **A search anchor at a slow code lost its pulse under mismatch** (working-tree line of 21:00 to 21:15,
+  not settled): at code 0 and vmid in tt sample 1 the rising edge took 1.16 to 1.38 ns a stage and the
+  falling one 0.86 to 0.95 ns (20 % apart at code 8 vmid, 10 % at code 8 hi), so the 2.5 ns high pulse
+  shrank about 0.4 ns a stage and died at cell 4 (build/linebench/dbg3); at code 2 and vmid two of three
+  samples lost it (build/linebench/t3-tt3). The whole line skews alike, so a bias imbalance between the
+  vn and vp sides under mismatch is the likely cause. Fix in the
+  bench: the search anchors the slow end at code 4; a search wavefront that dies stops the run with
+  that message; in the spacing run a lost edge (next tap edge over 0.8 T later) is reported
+  (pulse_lost) and the spacing error is then the largest |stage - T/N| as measured. With the line of
+  21:19 no pulse was lost in three samples (t4-tt3).
+- **line_merged could not see a lost edge.** On the working-tree line of 21:23 (lbias without its
+  floor yet) the longest delay was 2.9 ns a stage at tt and the edge followed from c0 was lost (the
+  next t_k edge 11.95 ns after the previous tap's), while line_merged read 0: every tap still toggled,
+  only with the next wavefront's edges (build/linebench/l2-tt). Fix: line_merged is also 1 when the
+  followed edge does not reach the next tap within 0.8 T; longest_stage_ps is then the mean over the
+  stages it passed, longest_stage_max_ps the time to the next edge found.
+- **A tolerant tuning measure voided the run.** With the tuning run ended at the last segment, taps
+  with no edge left after the last window start made `meas` fail; the bench skipped them, but signoff
+  voids a run whose failed measure other lines use (build/linebench/l3-tt). Fix: the run ends a period
+  and a ns after the last segment again, and a missing edge is an error.
+
+### The settled line (SETTLED 21:51; signoff sim, build/linebench/l4-tt, final-line-ss, final-line-ff)
+- **RL-2 is not met: the line loses the reference pulse at its floor.** vctrl = 0, code 0: at tt the
+  edge followed from c0 is lost before t7 (mean stage 1.56 ns over the six it passed, the next t7 edge
+  12.05 ns later), at ss 125 C a tap stops toggling within the two 45 % periods (line_merged = 1 at
+  both; longest_stage_ps not measurable at ss). At ff it passes (1.66 ns a stage, upper read at the
+  longest delay at 45 and 55 %). The line's own note has the same loss at ss -40 C (rising 1.50 ns,
+  falling 1.20 ns a stage); the bench sees it at tt and ss 125 C too, with the real tap loads.
+- **factors_lock misses at tt and ff by one factor**: factor 3 (N = 6) 2.26 % at tt, factor 3.5
+  (N = 7) 2.07 % at ff (1.87 % at tt), while the line's taps there are within 0.9 % (stage delays in
+  the run logs); the rest comes from the combiner and output path per tap. At ss every factor is within
+  1.75 %.
+- **Systematic tap spacing**: spacing_sys_ps 9.0 ps at tt, 3.4 at ss, 17.8 at ff against DR-8's 5 ps.
+  At ff the stage delays alternate by up to 21 ps along the line at N = 8 (615 to 636 ps).
+- **Band cover**: fastest_ps 468 ps at ss, 2 ps inside the 470 ps budget; a line extracted 25 % slower
+  gives 585 ps, 5 ps inside 590 (DR-10 margin all but used). t_b (fit at the N = 8 lock code) 229 ps at
+  ss against the 150 ps budget.
+- **Lock detector regions**: no pocket, no order error at tt and ff; lower/active edge at least
+  0.556 T (ff, N = 7, 45 %). At ss, where the longest delay could not be measured (the line stalls),
+  the scan stops at the slowest tuning point, and at N = 6 and 5 with 50 and 55 % duty the upper edge
+  (1.58 T, 1.32 T at tt) lies beyond it (ld_order_errors = 4): the detector is not at fault, the line
+  never reaches upper there before it stalls. No change to cells/lockdet.spice.
+- **The planted line fault did not fail the row it was aimed at.** faults/line_no_b3.patch (b3's nfet
+  and pfet legs open in every cell) moved the fast end at ss from 468 to 558 ps, still inside
+  band_fast's 590 ps (the fixed leg and t_b carry much of the fast end), and left factors_missed at 0
+  (the lock codes moved to 15, 13, 10, 8). It fails band_overlap instead: code 8 now runs as code 0, so
+  codes 7 and 8 share -5.9 % of their ranges against 10 % (nonmonotonic 2; line bench at ss_125C_1v71 on
+  a patched copy, build/linebench/fault-ss). At tt the same pair still overlaps by about 17 % (from the
+  clean tt table: code 7 slow end 809 ps, code 0 fast end 755 ps), so the catch is at ss. Fix: the
+  fault entry names band_overlap.
+
+## Design failures: the static phase error bench
+
+Short notes, each with what failed, its cause, the fix and the run that showed it. Runs named
+`build/spe/...` were made at tt on the working tree's cells as they stood that evening (the line's cells were
+still being changed by their owner, so calibration figures differ by a few ps from run to run).
+
+### First session (a bench of transistor stages 5..8 and behavioural stages 1..4; since replaced)
+- **Operating point did not converge** (every stepping failed; the transient fallback took 49 s or did not
+  finish). Causes, by halving the circuit: wincmp's mid comparator sat at its trip point with vctrl at vmid
+  (positive feedback), and the pfd's qbu and qbd float while refd and fb are low. Fix (a bench, not the
+  cells): `.options rshunt=1e12`; wincmp written as its input gates on vctrl and vmid as a source. A
+  band-search or start trial of the loop bench that holds vctrl at VDD/2 puts the mid comparator at its trip
+  point too.
+- **Calibration fit on the wrong code; pulses swallowed at the window's low end; placement out of range;
+  an offset servo that ran away or rang; stage delays that followed the pump through lbias's icp node.**
+  Each was fixed in turn (first session's notes); the bench that carried them was replaced (below).
+
+### Second session (the present bench)
+- **The first bench took 40 CPU-minutes a corner** (build/spe/full_tt_025C_1v80: 24 min for 212 of 340 ns),
+  against about 5. Cause: seven transistor dcells (~790 devices, 4068 equations) and nine behavioural stages
+  with stiff tanh nodes: about 7 Newton iterations per accepted time point, 3.7 s a simulated ns.
+  Fix: cell 0 is the only transistor dcell; each mux tap is a dcell output stage (o2 -> o3 -> out) driven
+  by a behavioural o2; the behavioural line is a stateless phase generator; 137 s for the whole run at tt
+  (build/spe/v6).
+- **The behavioural stages' delay moved by up to 35 ps over five stages from cycle to cycle** (a 5-stage
+  chain of the first bench's ramp stage alone, build/spe/dst: 40 ps largest step; 10 ps step still moved
+  7 ps once another source broke the step pattern). Cause: an edge detected by integrating a ramp to a
+  steep threshold is as exact as the time steps around the threshold. Fix: benches/behav/tapgen.spice, a
+  tanh of a sine of (time - ph): a smooth function of time with no state, so no step can move it.
+- **Name clash in the control section:** the variable `b0` (a stage's time) read node b0 (cell 0's band bit)
+  once a transient plot was current, so a placement came out as a waveform. Fix: names that are no node.
+- **Placement 100 ps early** (every point started ~100 ps from lock, build/spe/v6). Cause: it added cell 0's
+  delay to the ideal source's edge, not to refrx's output (98 ps later). Fix: the placement is taken from the
+  measured c0 edge itself.
+- **lbias without its load:** with only cell 0 on vn and vp, the lines carried a tenth of the
+  line's capacitance that lbias's vn and vp drivers are designed for. Fix: the other nine cells' legs are on vn
+  and vp as transistor loads (drains at 0.9 V).
+- **The pump's charge a cycle scattered by about 3 fC at a fixed phase** (about 15 ps of phase at
+  0.2 fC/ps; the pfd's up and dn pulse widths moved by ~5 ps from cycle to cycle, build/spe/dbg/r3), so the
+  Newton steps on the placement wandered by tens of ps. Cause: the default trtol (7) let the time steps
+  through the pfd's and reshaper's edges be coarse. Fix: `.options trtol=1` (build/spe/dbg/r4: charge and
+  phase consistent to ~1 fC, points settle within 1 ps in 2 to 3 cycles).
+- **The Newton slope from two near-lock cycles was noise** (0.04 fC/ps from an 11 ps step, then a 40 ps
+  overshoot). Fix: the slope is updated only from steps over 10 ps.
+- **Points right after a change of level did not settle** (0.39 VDD, N = 5: four cycles at -44 to -24 ps
+  with charges that did not follow the phase, build/spe/v7). Cause: after a 0.11 VDD step lbias's vn needs
+  about 8 ns to come within 0.2 mV (build/spe/dbg/r3), and cell 0's delay and the pump's current drift while
+  it does. Fix: two more blanked cycles after each change of level.
+- **Newton oscillation at 0.61 VDD** (N = 7 and 6: +-20 to +-67 ps, growing, build/spe/v8). Cause: the
+  slope carried over from 0.39 VDD was half the slope at 0.61 VDD (the pump's current follows I_u), so each
+  step overshot by 2.2 times, and the secant that would have corrected it was refused (over a factor 2 from
+  the old slope). Fix: the slope is scaled by I_u (as 1/a(V)) at a change of level, and a secant within a
+  factor 3 is taken (build/spe/v9: every point within 3 ps of zero charge).
+
+### Open
+- **A figure at the window's low end can sit up to 6 ps from zero charge** (settle_ps 5.8 at tt, 3.4 at ss,
+  6.0 at ff; build/spe/final_*). Cause: at 0.39 VDD the pump's slope is lowest (I_cp follows I_u) while the
+  charge a cycle still scatters by ~0.4 fC, so a Newton step there moves by a few ps of noise. Not fixed:
+  averaging two cycles or a fifth Newton cycle would add ~20 % CPU; the figure (23 ps worst) is far from
+  the 50 ps limit. The free-loop tail (last point) agrees with its held figure within 2.2 ps.
+
+## Design failures: the loop model and its block decks (benches model and compare)
+
+Runs outside sign-off at tt_025C_1v80 in build/model/ (the header and netlist of a `signoff sim ... model`
+run), on the working tree's cells of the day.
+
+- **Pump deck: the loop capacitance read 0.25 pF (should be about 3 pF).** Cause: the refd source
+  was a pulse train without end, so a refd edge came without its fb during the capacitance probe and
+  the pump drove up (about 280 uA). Fix: refd gets a pulse count (np), the probe runs with refd and
+  fb quiet; C reads 3.13 to 3.18 pF.
+- **Pump deck: Q(e) with each e held for one period: slope at +-50 ps 25 % off that at +-10 ps.**
+  Cause: each period's tails (the replica amplifier and the boost recovering) spilled into the next
+  period's window, whose e was different. Fix: each e held two periods, the second one read (the
+  two agree within 0.2 fC at N = 8).
+- **Pump deck, coarse time step (20 ps, 50 ps max): Q(-10 ps) = -7.0 fC against -2.1 fC with 5 ps /
+  10 ps.** Cause: the step is too coarse for the charge of the short pulses near lock. Fix: the
+  small-error run at 5 ps (10 ps max); only the large-error run (|e| >= 100 ps, charges of 20 to
+  600 fC) at 20 ps (25 ps max), where the two periods of each e agree within 4 %.
+- **Pump deck: 10 ns of transient took 76 s with the window comparator in it, 8.7 s without it.**
+  Cause: not found in the comparator's nodes (none moved: outputs, o1m, vmid all steady); the time
+  step sat at its floor (min 0.1 fs, median 5 ps). Fix: the comparator is left out of the pump deck
+  (vmid ideal at VDD/2, its three input gates on vctrl as kit gate pairs); its thresholds come from
+  a DC deck of its own. Whole-loop decks that hold wincmp may pay the same (note for RL-6).
+- **Pump deck: with a pfet diode on the bias block's ibw output, the operating point failed
+  (dynamic gmin stepping failed) and 3 ns of transient took 108 s.** Cause: not found; without the
+  diode (ibw left open) the same deck takes 8.9 s. Fix: ibw left open in the pump deck.
+- **Bias deck: a DC sweep of vctrl over the whole line took 232 s for 73 points.** Cause: each point
+  of the line's cells (held between edges by keepers) needed gmin stepping. Fix: the DC sweep runs on
+  lbias alone (the cells' gates carry no DC current); the whole line only in the step response.
+- **Line deck at a 50 ps max time step: stage delays up to 30 ps off (3 %), not monotonic in the
+  code.** Fix: 20 ps max step (within 7 ps of a 10 ps step at every code).
+- **Line deck cost: all 16 codes at 5 control voltages took 253 s of CPU at tt.** Fix: all codes at
+  vmid, codes 0, 5, 10, 15 at the other levels and the rest from the stage's form a/n + b (n = 8 +
+  code) times each code's departure from it at vmid (the plain form predicts within 1.3 %).
+- **Lock detector deck: no flop turned over across refd's fall (tap phases -150 to +34 ps).**
+  Cause: refd reaches the flops through lockdet's two-inverter buffer and the flop's set-up, so the
+  sampling instant sits about 0.15 ns before the tap edge, outside the sweep. Fix: sweep -30 to
+  +225 ps after the fall.
+- **Pump deck: the transient stopped at 65 ps (time step too small at the pump's act/actb), after the
+  operating point needed source stepping.** Cause: KLU on this deck (the same netlist ran with
+  SPARSE; pfd, reshaper and cp were unchanged from a run that had passed). Fix: the pump deck runs
+  with `.options method=trap sparse`.
+- **Pump deck cost: 200 s of CPU for the small-error run alone (31 periods at a 5 ps step).** A
+  comb of breakpoints around the edges with a 100 ps step elsewhere gave as many time points. Fix:
+  fewer small-error points (0 and +-25 ps at N = 8, +-25 ps at N = 7, 6, 5), and the bias and lbias
+  blocks replaced by ideal sinks at the currents the bias deck measured (vctrl is held, so they are
+  steady): a third less per step.
+- **Window comparator by DC sweeps: mid's hysteresis read 0 mV, lo's switched five times.** Cause:
+  inside the hysteresis both states solve the DC equations, and the sweep flips between them. Fix:
+  slow transient ramps (0.1 mV/ns) through each threshold, up and down.
+- **Model: a start from 0.7 T ran away (vctrl to 1.77 V, the error at -30 to -50 % for 25
+  periods).** Cause: the model's PFD took the first refd edge with no fb before it, so it paired
+  each refd with the fb of its own edge (e = +0.7 T, up) ever after. The transistor benches start
+  with blank holding the PFD on the first edge. Fix: every model start (and the compare run) applies
+  blank on its first reference edge, as the loop bench does.
+- **Cosimulation: the cold start never read as locked, every delay error inf.** Cause: the error at
+  each reference edge was taken from the edge launched one period before, whose fb had not come yet
+  when the edge was processed. Fix: the error of the edge launched two periods before, timed at the
+  reference edge where it reached the PFD.
+- **Model: vctrl clamped at 0 V, yet the line stayed at its floor delay after vctrl rose again
+  (a band search at N = 5 ran vctrl up to VDD).** Cause: a charge that the rail clipped still
+  entered the bias lines' response in full, so V_eff sank far below vctrl. Fix: only the change that
+  vctrl really made enters V_eff.
+- **Line tables: codes 11 to 14 read as stopped below 0.70 V.** Cause: at 0.27 V a stage takes up to
+  2 ns, so the edge was still in cell B when the next period's code change came, and the code was
+  dropped at that level. Fix: two periods a code at the lowest level, and the codes between measured
+  ones filled there too.
+- **Found by the model (design, not the model's): the PFD resumes a period off after a long upper
+  force, and the loop then cycles between about 1.2 T and 2.1 T (bench model at tt, build/model/sim_tt:
+  pullin_failed = 4, every N from vctrl = 0, where the line's floor gives 2.1 T; N = 5 from 1.3 T;
+  DR-4's change 2.5 -> 1.5 with the lock points at opposite edges, a 43 % start).** Cause: the
+  PFD's flops go on under the force (upper and lower act after them); while d falls through 2 T the
+  fb edge of two periods before comes just before refd and opens a dn pulse, so the pairing becomes
+  (fb of k-1, refd of k+1); in the active region that pairing reads d - 2 T < 0 and drives down,
+  back to upper. Fix proposed (pfd, lockdet, amrift top: not the model's files): let upper and lower
+  hold the PFD's flops cleared, as blank does, so it restarts on the first refd after the force.
+  Not yet run on transistors (the pullin bench starts at 1.9 T at most, under 2 T).
+- **Model: the switch's blank and the PFD's restart were those of the retime before RL-3, and stale
+  fb edges were dropped by their launch index.** Cause: the model held the PFD from the capture to
+  0.25 ns after the new edge's t4 and never passed an fb edge launched before the switch to the PFD,
+  so a restart that let a stale edge through could not show. Fix: blank from the reference fall
+  before the capture (the cosimulation arms it where the retime's EN takes the request) to the
+  restart that cells/retime.spice now quotes per corner (new N = 8, 7: the new edge's t4 + 0.55 ns
+  at tt, not before the reference fall after t0; new N = 6, 5: that fall + 0.82 ns at tt); every fb
+  edge reaches the PFD and blank alone keeps the stale ones out. Replayed on the blocks of
+  build/model/fin_tt (cosimulation alone, build/model/dbg2): DR-4's scenarios with the lock points
+  30 mV inside the window's edges went from 3 and 7 unsettled changes to 2 and 1.
+- **Found by the model (design, not the model's): the PFD's pairing after a start or a switch is
+  set by the first edge after its restart, and the lock detector's forces do not reset it (bench
+  model's pull-ins and DR-4's scenarios, replayed on build/model/fin_tt's blocks with the RL-3
+  restart).** Cause: the flops go on under upper and lower (pfd.spice: the forces act after the
+  flops). From vctrl = VDD (d = 0.43 T at N = 8) the restart, which now comes after the reference fall
+  after t0, follows the start's own fb edge, so the PFD pairs each refd with its own fb (e = +d): lower
+  drives down, and once the delay is in active (0.79 T) that pairing drives up by about 0.3 V, back to
+  lower, a cycle. Above about 1.8 T at N = 8 (model; the restart is t4 + 0.55 ns, after the next refd
+  once 4 tau > T + t_md - 0.55 ns) the PFD pairs refd with the edge launched two periods before:
+  upper pulls the delay in, and at its end the PFD drives down (e = d - 2 T), back to upper. From
+  vctrl = 0 the line is at 2.1 T (code 5, N = 8, tt); DR-4's changes between lock points at opposite
+  window edges start at up to 1.6 to 1.8 T (measured K_dl 6.8 to 9 ns/V against the plan's 4). The
+  transistor pullin bench (build/loopbench/so_pullin_n8l1, tt, N = 8) started at 1.87 T and locked:
+  the model's edge of this region (1.8 to 1.85 T) is some 60 ps of restart timing early, so it is a
+  knife edge there, not a margin. Fix proposed (pfd, lockdet: not the model's files): upper and lower
+  hold the PFD's flops cleared, as blank does, so it restarts cleared on the first edge after a force.
+  In the model (a what-if copy of loop.py in build/model/whatif_mod, not the product) all eight
+  pull-ins from 0 and VDD then lock (6 to 39 cycles), and DR-4's worst relock 30 mV inside the window
+  is 180 ns (build/model/wi1) instead of unsettled.
+- **Model: DR-4's scenarios moved a whole N's line in vctrl, so a lock point 30 mV outside the
+  window left no code that could lock inside it (bench model at tt, build/model/r2_tt: N = 5 hopped
+  to code 0, lol, searched again and never locked; 49 of 56 changes "no lock before the write", and
+  the cosimulation ran 120,882 reference periods, 91 s).** Cause: the scenario offset every code of
+  that N, not the stored lock point. Fix: the offset applies to the stored code's curve at that N
+  only; a hop lands on a measured curve (build/model/dbg4: every scenario settles, 27,642 periods,
+  30 s).
+- **Model: large_gain_N read 0 at every N on the settled-in-progress line (build/model/r2_tt).**
+  Cause: the new lbias floor and ceiling limit each code's range, so no vctrl gives 1.3 T (or 0.7 T)
+  on the lock code, and a start that could not be made counted as a gain of 0. Fix: the start is
+  made on the nearest code whose range reaches it, or from the farthest delay any code reaches at
+  vctrl = 0 (or VDD), the gain taken over that start's error; a start under 0.1 T is left out (the
+  code and start are printed: pull_*_code, pull_*_start_pct).
+- **Found by the model on the gain-settled line (design, not the model's): at ff the pairing
+  mechanism above breaks RL-2's pull-in and DR-4's relock (bench model, ff_n40C_1v89,
+  build/model/F_ff: pullin_failed = 1, relock_ns unsettled).** N = 7 from vctrl = 0 starts at 1.83 T
+  (code 2): upper pulls it in, and at its end the PFD, paired with the edge launched two periods
+  before, drives down: a cycle. DR-4's edges_in_b (N = 8 30 mV above the window's bottom, N = 7 30 mV
+  below its top): the change 8 -> 7 starts at about 1.64 T and the loop settles into a limit cycle
+  (vctrl 0.67 to 1.12 V, delay error 13 to 54 %) whose window samples read inside, so the logic's
+  locked rises while the error is 50 %: a false lock that the window comparator cannot see; 45 of the
+  56 changes then never lock, and the cosimulation ran 306,861 periods (362 s). Same fix proposed as
+  above (pfd, lockdet); in the what-if copy, N = 7 from 0 locks (30 cycles) but N = 5 (code 0) from 0
+  does not, so that change alone is not shown to be enough.
+
+## Design failures: the random-jitter estimate (model/jitter.py)
+
+- **Kick shifts taken from two separate runs were up to 1.5 ps wrong.** A kicked run and an unkicked
+  run of the line (tt, 5 ns cycles, kicks of 0.3 to 2 fC) disagreed by 0.2 to 1.5 ps on edges that no
+  kick could reach: cell 0's output moved 1.4 ps (trap, reltol 1e-3, 10 ps largest step), 0.55 ps
+  (reltol 1e-4) and 1.8 ps (gear), and the same kick's shift came out 8.65, 7.7 and 8.7 ps in the three
+  runs. Cause: the time steps are set by the local truncation error, so a kick changes the steps of the
+  whole rest of the run, and the ramps of a starved cell carry a few ps of integration error that then
+  differs. Fix: an unkicked copy in the same run (the copies share every time step); before a kick the
+  copies agree to 0 fs.
+- **With every cell of one line kicked, the downstream edges carried 1 to 2 ps of error.** Four copies of
+  the line in one run (tt, 20 ps largest step): an edge moved by 16 ps in cell 5 reached taps 6, 7, 8
+  at +17.3, +18.3, +15.8 ps; a 0.5 ps move came out 0.43 to 0.76 ps downstream. Cause: a displaced
+  edge meets the shared time steps at other phases, so its integration error (about 3 ps a stage at a
+  20 ps step) no longer cancels against the unkicked copy; the error grows with the displacement, and
+  in a line it adds up over the cells upstream of the one timed. Fix: one fixture a kicked cell, driven
+  by an ideal tap-like edge and loaded like a tap (noise_cells.sp), each timed at its own output against
+  an unkicked fixture: smooth kernels, with 0.01 ps/fC of floor.
+- **The whole line at a 5 ps largest step cost 7.7 CPU-minutes for 61 ns.** Cause: about 1,100 BSIM4
+  devices with 4 internal nodes each (4,763 equations), 5.8 us a device evaluation, and a step forced
+  every 5 ps. Fix: fixtures of one cell (8 x 74 devices: the next cell's input as a gate pair of the
+  same area) at a 20 ps largest step, the cell's input at twice the reference rate (the leg node forgets
+  a kick in ~0.25 ns), 20 kicks a node in one run, and the combiner's fixtures cut to 5 periods: the
+  estimate (random_jitter, pump transient included) took 288 to 354 CPU-s a corner with the machine at a
+  load of 13 to 16 (build/noise/ssw, ffw, ttw), 249 CPU-s at tt at a load of 7 with one node fewer
+  (build/noise/tt3); the first complete version took 435 CPU-s at tt.
+- **The lock search found no edge: the working tree's dcell and lbias did not fit together (15:35).**
+  Cause: dcell's legs had been resized (W 0.42 L 4 nfet units) while lbias still mirrored the W 4 L 1
+  units, so the line's current was a tenth of its design and no cell switched. Not a fault of the
+  jitter model: the line was being repaired. Fix: the model was developed on the 14:27 snapshot of
+  the cells (build/noise/netlist_dev.sp, not committed) and run at three corners on it and on the
+  working tree of 16:52 (build/noise/netlist_wt1.sp); the line had not settled when this was written.
+- **The first estimate weighted each device's noise by one bias point (its node's crossing).** At tt it
+  gave the NAND's nfets (gate in, off until the edge) 0.94 ps, because dn's kernel is large ahead of the
+  edge (a kick on dn moves x through the dump follower's gate), and gave the dump follower mn2d nothing
+  (it is off at o1's crossing but carries the whole leg current, with the flicker of a minimum device,
+  until the edge). Cause: the noise is cyclostationary. Fix: the cell is held at 13 instants of its cycle
+  (5 ahead of the edge, then the crossings of in, dn, o1, o2, o3 and out) and each device's kernel is
+  weighted by its own noise at each instant (white and flicker apart): NAND nfet 0.27 ps, mn2d 1.22 ps,
+  line 3.17 -> 3.33 ps (tt, development snapshot).
+- **Kernel windows too short (first runs).** dn's window began 0.2 ns ahead of the edge, where its
+  kernel was still 26 % of its peak; some combiner windows, set by each node's edge time, cut 18 to 29 %.
+  Cause: dn reaches x through the dump follower, and a combiner node's kernel starts before its own
+  edge. Fix: dn's window from 1.2 ns ahead, the combiner's from 2.5 edge times ahead; the model notes any
+  kernel above 15 % of its peak at a window end.
+- **The combiner fixtures failed at ss and ff: "the output edge has the wrong sense".** Cause: the model
+  took the odd taps to make the rising output edges; the toggle flop's state at the operating point
+  differs by corner, so at ss and ff the odd taps made the falling ones. Fix: the unkicked run reads
+  which tap (1 or 2) makes a rising edge, and the kernels, bias points and edge checks follow it.
+- **The cell's nodes were named in the model (x, xe, o1, dn, o2, o3), while the line was being
+  redesigned.** Cause: a list of the first cut's nodes would break (or, worse, miss a new node) when the
+  cell changes. Fix: the nodes come from dcell's netlist: every node is kicked and held but the middles
+  of two-device stacks (left free: their charge reaches the node beyond the other device) and the band
+  complements; bias points are set by times and by the kicked nodes' own crossings. With this, xe (the
+  follower pair's middle) is no longer kicked and the followers take x's kernel through mn2e: tt 4.09 ->
+  4.16 ps on the same cells.
+
+## Design failures: the logic (rtl/) and its bench (tests/)
+
+- **Logic: `inside` as a port name.** Cause: it is a SystemVerilog keyword; Verilator stopped on a
+  syntax error. Fix: the window decode's output is `in_win`.
+- **Logic: Icarus refused an enum assigned from a ternary** ("This assignment requires an explicit
+  cast", amrift_seq, the hop's action), while Verilator and Yosys read it. Fix: an if/else.
+- **Bench: a reset in the middle of a switch was reported as a breach of the request timing**
+  (test reset_in_switch_capture, first run: "band, sel or en changed while sw_req was high", "sw_req
+  high for 5.0 ns"). Cause: the monitor did not know that rst_n may cut a request short. Fix: while
+  rst_n is low the monitors start again, and the reset test checks the reset values itself.
+- **Bench: last-wins looked broken after random writes** (test writes_random_times, seed 2: factor 5
+  in place after a last write of 7). Cause: the test waited for locked and not busy right after the
+  last write, while its toggle was still in the synchroniser, which busy cannot see. Fix: the test
+  waits 3 ticks first; doc/logic.md says that busy may rise up to 3 ticks after a write.
+- **Bench: a planted fault hung the simulation** (logic_swreq_same_tick.patch: sw_req already high
+  when the reset test waited for its rising edge). Cause: an unbounded wait on an edge. Fix: every
+  wait in the tests is bounded, and every test has a 1 ms limit in simulated time, so a hang is a
+  failed test.
+- **Bench: cocotb refused a Timer of 19.13 ns** ("Unable to accurately represent ... with the
+  simulator precision of 1e-12"). Cause: a float sum of random delays. Fix: delays are rounded to the
+  picosecond.
+
+## Design failures: the first sign-off run of issue 6 (clean clone of commit 41e3f09, stopped)
+
+- **The whole-loop runs ran out of memory.** Eight parallel runs (six loop runs, then period) each held
+  ~3.1 GB, and the kernel's out-of-memory killer ended the tt +0.3 loop run after its operating point
+  (23 GB machine). Tried: loop, pullin and period save only the nodes their measures read, compare only
+  those it writes; the runs still held ~3.07 GB each in the next sign-off run, so the saved vectors were
+  not the cause, and two more whole-loop runs were killed in that run. Cause (read from the kit's models, not measured part by part): sky130_fd_pr__nfet_01v8
+  and __pfet_01v8 are subcircuits that hold 48 binned .model cards each, with per-instance mismatch
+  parameters, so ngspice copies the cards for every transistor instance: the whole loop's 2,340 devices
+  make ~3 GB, the line bench's ~1.1 GB. Fix: the test command runs six sign-off runs at a time
+  (`signoff run -j 6`, about 18.5 GB for six whole-loop runs); CI then takes longer (about 600 CPU-min
+  over 6 cores).
+- **From start = -0.3 the loop bench stops at tt and ss: no vctrl gives 0.7 T with the band search's
+  code** (start_delay_ratio 0.713 at tt and 0.800 at ss with vctrl at its top; 0.695 at ff). Cause: the
+  settled lbias's I_u saturates at ~4.2 uA a unit above ~1.4 V (its degenerated pair is fully steered),
+  so each code's fast end lies just above the window's top, and the band search's code sits near the
+  window's middle. Fix: open (pending row lock_typical): the V-to-I needs range above the window
+  (a larger tail current and degeneration, or a wider pair), or the start must be made with the next
+  faster code, which is a change of what the row measures and is not made here.

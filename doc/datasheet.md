@@ -1,0 +1,113 @@
+# Amrift datasheet (draft)
+
+Amrift is a DLL-based clock multiplier IP for SKY130 at 1.8 V: a 200 MHz reference in, 100 to
+800 MHz out (factors 0.5 to 4 in half steps) into a 100 fF clock-tree root, switched on the fly by
+a power manager through the SystemVerilog logic `amrift_ctrl`. This draft gives what is measured on
+the schematic (no layout yet); every figure names the run that made it. Rows that are not met are
+marked and stand in `signoff/pending` with their reasons.
+
+## Pins (top assembly `amrift`, `cells/amrift.spice`)
+
+| pin | dir | function |
+|---|---|---|
+| ref_in | in | 200 MHz reference, rail to rail |
+| clk_out | out | multiplied clock into the clock-tree root (100 fF) |
+| clkl | out | buffered reference for the logic (clk_ref) |
+| b0..b3 | in | band code from the logic (through the retime), higher is faster |
+| s5..s8 | in | one-hot stage count N (5 to 8) |
+| e1..e8 | in | tap enables of the combiner |
+| sw_req | in | switch request: the retime applies band, sel and en on the next reference edge |
+| retime_rn | in | retime reset, active low (sel = 8, band = 8, en = 0) |
+| vctrl_rst | in | precharges vctrl to vmid |
+| bias_pd | in | powers the bias down |
+| hi, mid, lo | out | window comparator: vctrl above 0.61, 0.50, 0.39 VDD |
+| vctrl | analog | control voltage (test port) |
+| vdd, vss | supply | 1.8 V ± 5 % |
+
+The logic's ports, codes and timing (factor register, toggle request, band search, lock monitor):
+`doc/logic.md`. Electrical conventions of the blocks: `doc/interfaces.md`.
+
+## Operating conditions
+
+Supply 1.71 to 1.89 V, junction -40 to 125 °C. Corners simulated: tt_025C_1v80, ss_125C_1v71 (high
+resistors and capacitors), ff_n40C_1v89 (low). The temperature ends at the other process corners
+are covered only by block benches (bias, refrx, wincmp; the line's slow end in
+`benches/unit/line_slow.sp`).
+
+## Factors
+
+| factor | f_out (MHz) | N (stages in the loop) | taps enabled |
+|---|---|---|---|
+| 4 | 800 | 8 | 1 to 8 |
+| 3.5 | 700 | 7 | 1 to 7 |
+| 3 | 600 | 6 | 1 to 6 |
+| 2.5 | 500 | 5 | 1 to 5 |
+| 2 | 400 | 8 | 2, 4, 6, 8 |
+| 1.5 | 300 | 6 | 2, 4, 6 |
+| 1 | 200 | 8 | 4, 8 |
+| 0.5 | 100 | 8 | 8 |
+
+## Characteristics
+
+Schematic figures at the three corners. Runs: L = line bench and T = taps bench of the stopped
+clean-clone sign-off run of commit 41e3f09 (the same cells as now); S = `build/spe/final_*`;
+P = `build/loopbench/s3f` and `s3` (loop, pullin, period); M = `build/model/F_*` and `F_cmp_*`. The
+README's results give the sign-off run's own table.
+
+| row | limit | tt | ss | ff | run | status |
+|---|---|---|---|---|---|---|
+| factors_lock: factors missed | 0 | 1 (factor 3: 2.26 %) | 0 | 1 (factor 3.5: 2.07 %) | L | unmet |
+| band_fast: fastest stage (ps) | <= 590 | 380 | 468 | 323 | L | met |
+| band_slow: slowest stage (ps) | >= 1060 | 1312 | 1277 | 1246 | L | met |
+| band_overlap (%) | >= 10 | 88.2 | 85.3 | 89.4 | L | met |
+| tap_spacing, worst of 30 samples (ps) | <= 35 | 127.7 | 148.1 | (not asked) | T | unmet |
+| static_phase_error (ps) | <= 50 | 16.7 | 22.9 | 12.4 | S | met |
+| lock_typical, switch_lock: err15 from +0.3 (%) | <= 2 | 0.30 | 1.03 | (not run to the end) | P | from -0.3 the start is out of reach at tt and ss |
+| switch_relock: err45 from +0.3 (%) | <= 2 | 0.45 | 0.004 | 0.40 (from -0.3) | P | as above |
+| switch_min_pulse (%) | >= 40 | 44.9 | 38.56 | 38.3 (from -0.3) | P | unmet at ss, ff |
+| switch_false_lock | 0 | 0 | 0 | 0 | P | met where run |
+| period_error: pp over 80 periods (ps) | <= 90 | 70.6 | (not run yet) | (not run yet) | P | met at tt |
+| power at 800 MHz into 100 fF (mW) | <= 16 (tt) | 6.35 | | | P | met |
+| duty_cycle (%, stretch) | 48 to 52 (tt) | 49.80 | | | P | met |
+| bandwidth, N = 8 / 7 / 6 / 5 (MHz) | <= 20 | 8.95 / 9.01 / 9.17 / 9.28 | 5.72 / 6.09 / 6.49 / 6.81 | 15.08 / 16.37 / 16.98 / 16.98 | M | met |
+| bandwidth_typical (MHz) | 9 to 11 (tt) | 8.95 at N = 8 | | | M | unmet by 0.05 |
+| band_search: failed stage counts | 0 | 1 | 1 | 1 | M | unmet (N = 5) |
+| relock_time, worst of 56 (ns) | <= 200 | 139.9 | 159.9 | unsettled | M | unmet at ff |
+| random_jitter, 800 MHz (ps rms) | <= 10 (stretch 7) | 6.83 | 6.16 | 6.57 | M | met |
+| model_match (%) | <= 20 | 3.17 | 5.61 | 6.64 | M | met |
+| logic_tests: failed | 0 | 0 of 24 | | | logic bench | met |
+| flow_setup, flow_hold, flow_violations | | | | | | not built |
+
+Block figures (schematic): line power 4.70 mW at tt (lbias's followers; `benches/unit/line_bias.sp`),
+whole IP 6.35 mW at factor 4 (period bench); loop-gain beta 0.271 to 0.276 at tt over N
+(`benches/unit/line_gain.sp`); restart margins of the retime 499 ps or more (bench restart).
+
+## Tuning curves
+
+![tuning curves](tuning.png)
+
+Per-stage delay of the sixteen band codes against vctrl at tt (model bench, build/model/F_tt, drawn
+by `model/plot_tuning.py`). The window comparator's window (0.39 to 0.61 VDD) is dashed; T/N for
+N = 5 to 8 dotted. Below about 0.5 V the line runs at its floor current (design review RL-2), which
+is flat: a start there pulls in slowly (row pullin_lock, pending).
+
+## Phase noise by source
+
+![phase noise](phase_noise.png)
+
+Output phase noise at 800 MHz by source through the loop's transfer, tt (model bench,
+build/model/F_tt, drawn by `model/jitter.py`): 6.83 ps rms from 10 kHz to 100 MHz in all, of which
+the bias and lbias 6.29 ps, the line 2.63 ps, the pump 0.30 ps. The bias lines' noise dominates
+(lbias's replica followers, pending lbias-power-noise).
+
+## Lock transient
+
+![lock transient](lock_transient.png)
+
+The whole transistor loop at tt from a start 30 % of a period off, factor 4 switched to 2.5 at
+reference cycle 15 (bench loop; drawn by `model/plot_lock.py` from the run named in the figure).
+
+## Not yet in this datasheet
+
+Layout, area and extraction (the drawn line and multiplexer); the sweep of all 56 factor changes on
+transistors and the supply-ripple sweep (`signoff/pending`: datasheet-sweep-56, datasheet-ripple).
