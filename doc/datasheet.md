@@ -51,7 +51,7 @@ are covered only by block benches (bias, refrx, wincmp; the line's slow end in
 
 Schematic figures at the three corners. Runs: L = line bench and T = taps bench of the stopped
 clean-clone sign-off run of commit 41e3f09 (the same cells as now); S = `build/spe/final_*`;
-P = `build/loopbench/s3f` and `s3` (loop, pullin, period); M = `build/model/F_*` and `F_cmp_*`. The
+C = the clean-clone sign-off run of commit 3cb28c1 (loop, period); P = `build/loopbench/s3f` and `s3` (loop, pullin); M = `build/model/F_*` and `F_cmp_*`. The
 README's results give the sign-off run's own table.
 
 | row | limit | tt | ss | ff | run | status |
@@ -62,13 +62,13 @@ README's results give the sign-off run's own table.
 | band_overlap (%) | >= 10 | 88.2 | 85.3 | 89.4 | L | met |
 | tap_spacing, worst of 30 samples (ps) | <= 35 | 127.7 | 148.1 | (not asked) | T | unmet |
 | static_phase_error (ps) | <= 50 | 16.7 | 22.9 | 12.4 | S | met |
-| lock_typical, switch_lock: err15 from +0.3 (%) | <= 2 | 0.30 | 1.03 | (not run to the end) | P | from -0.3 the start is out of reach at tt and ss |
-| switch_relock: err45 from +0.3 (%) | <= 2 | 0.45 | 0.004 | 0.40 (from -0.3) | P | as above |
-| switch_min_pulse (%) | >= 40 | 44.9 | 38.56 | 38.3 (from -0.3) | P | unmet at ss, ff |
+| lock_typical, switch_lock: err15 from +0.3 (%) | <= 2 | 0.30 | 1.03 | 0.99 | C, P | from -0.3 the start is out of reach at tt and ss |
+| switch_relock: err45 from +0.3 (%) | <= 2 | 0.45 | 0.004 | 0.49 | C, P | as above |
+| switch_min_pulse (%) | >= 40 | 44.9 | 38.56 | 43.2 (38.3 from -0.3) | C, P | unmet at ss, ff |
 | switch_false_lock | 0 | 0 | 0 | 0 | P | met where run |
-| period_error: pp over 80 periods (ps) | <= 90 | 70.6 | (not run yet) | (not run yet) | P | met at tt |
-| power at 800 MHz into 100 fF (mW) | <= 16 (tt) | 6.35 | | | P | met |
-| duty_cycle (%, stretch) | 48 to 52 (tt) | 49.80 | | | P | met |
+| period_error: pp over 80 periods (ps) | <= 90 | 74.2 | 9.5 | 54.8 | C | met |
+| power at 800 MHz into 100 fF (mW) | <= 16 (tt) | 6.19 | | | C | met |
+| duty_cycle (%, stretch) | 48 to 52 (tt) | 49.73 | | | C | met |
 | bandwidth, N = 8 / 7 / 6 / 5 (MHz) | <= 20 | 8.95 / 9.01 / 9.17 / 9.28 | 5.72 / 6.09 / 6.49 / 6.81 | 15.08 / 16.37 / 16.98 / 16.98 | M | met |
 | bandwidth_typical (MHz) | 9 to 11 (tt) | 8.95 at N = 8 | | | M | unmet by 0.05 |
 | band_search: failed stage counts | 0 | 1 | 1 | 1 | M | unmet (N = 5) |
@@ -79,7 +79,7 @@ README's results give the sign-off run's own table.
 | flow_setup, flow_hold, flow_violations | | | | | | not built |
 
 Block figures (schematic): line power 4.70 mW at tt (lbias's followers; `benches/unit/line_bias.sp`),
-whole IP 6.35 mW at factor 4 (period bench); loop-gain beta 0.271 to 0.276 at tt over N
+whole IP 6.19 mW at factor 4 (period bench, run C); loop-gain beta 0.271 to 0.276 at tt over N
 (`benches/unit/line_gain.sp`); restart margins of the retime 499 ps or more (bench restart).
 
 ## Tuning curves
@@ -105,7 +105,9 @@ the bias and lbias 6.29 ps, the line 2.63 ps, the pump 0.30 ps. The bias lines' 
 ![lock transient](lock_transient.png)
 
 The whole transistor loop at tt from a start 30 % of a period off, factor 4 switched to 2.5 at
-reference cycle 15 (bench loop; drawn by `model/plot_lock.py` from the run named in the figure).
+reference cycle 15 (bench loop, tt, start +0.3, of the clean-clone sign-off run of commit 3cb28c1;
+drawn by `model/plot_lock.py`): the true delay error falls from 28 % to under 2 % by cycle 5 and to
+0.30 % at cycle 15; after the switch it peaks at 4.2 % (cycle 16) and is 0.45 % at cycle 45.
 
 ## Not yet in this datasheet
 
