@@ -28,8 +28,8 @@ The clean-clone sign-off run of commit 3cb28c1 (`.ci/run` with an empty HOME, al
 read from its run folders (`build/signoff/amrift/spec/BENCH/CORNER/`) and its table
 (`spec/table.md`). Its spec check ended in ERROR after 4,424 s: every failed item is on the
 pending list except loop_start_high at ss +0.3, which had no value because that run was killed for
-memory (below); the planted faults were still being checked when this was written. So the run is not
-signed off and not green.
+memory (below); three of the four planted faults were caught, and lockdet_no_force is pending (its clean row
+fails too). The run's last line: SIGNOFF FAIL (not signed off), after 97 min 45 s.
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
@@ -131,5 +131,5 @@ architecture's budget:
 | logic | once | about 22 s | none set |
 
 CI: the clean-clone sign-off run of commit 3cb28c1, eight runs at a time, spent 74 minutes on its spec
-check and then checked the faults (over 85 minutes in all; its whole-loop runs ran the machine out of memory; the test command now runs six at a time, which is
+check and then checked the faults (97 min 45 s in all, 576 CPU-min; its whole-loop runs ran the machine out of memory; the test command now runs six at a time, which is
 expected to take about 100 to 110 minutes, over the 75 asked: pending rl6-bench-time).
