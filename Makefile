@@ -24,10 +24,11 @@ lock: setup
 	$(PY) model/plot_lock.py build/signoff/amrift.sim.loop/spec/loop doc/lock_transient.png
 
 # The sign-off run; SIGNOFF OPEN (all that failed is pending) exits 0, FAIL and ERROR do not.
-# Six runs at a time, not eight: a whole-loop run holds ~3.1 GB, and eight of them ran the 23 GB
-# machine out of memory (the kit's transistors are subcircuits holding 48 binned .model cards each,
-# copied for every instance; Amrift design failures, "the first sign-off run of issue 6").
-JOBS := 6
+# As many runs at a time as cores, and no more than memory holds (tools/jobs.sh: a whole-loop run holds
+# ~3.1 GB, the kit's transistors being subcircuits whose 48 binned .model cards are copied for every
+# instance; eight of them ran the 23 GB machine out of memory without swap: Amrift design failures,
+# "the first sign-off run of issue 6"). .ci/run adds a swap file for the cold part of that memory.
+JOBS ?= $(shell tools/jobs.sh)
 test: setup
 	@echo "== pending (signoff/pending) =="; cat signoff/pending; echo
 	signoff run -j $(JOBS) $(CONFIG)

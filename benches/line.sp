@@ -73,6 +73,8 @@ Amrift line bench: band tuning curves, lock points, factor periods and lock-dete
 *    (fast_x125_margin_ps = 590 - it); slow_margin_ps = slowest_ps - 1060; slow_x125_ps; and the
 *    architecture's schematic budget: fast_budget_margin_ps = 470 - fastest_ps (binding at ss),
 *    slow_budget_margin_ps = slowest_ps - 1170 (binding at ff).
+* 6. line_cpu_s and line_wall_s: the run's CPU and wall seconds (the bench saves only the nodes its
+*    measures read).
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/lbias.spice
 .include $ROOT/cells/dcell.spice
@@ -138,6 +140,8 @@ XMrn vss t4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XMrp vdd t4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
 
 .control
+* only what the measures read
+save x1.c0 t1 t2 t3 t4 t5 t6 t7 t8 fb refd clk upper lower xld.rd xld.t2d xld.q2 xld.q2d xld.q3 xld.q4 xld.q6 vibl#branch vim#branch
 * ================================================================ settings
 let vd = @vdd[dc]
 let half = vd/2
@@ -1500,6 +1504,7 @@ let x = hh0*1e12
 echo "ld_rd_high_less_duty_ps = $&x"
 let x = d2m*1e12
 echo "ld_t2d_ps = $&x"
+shell sh $ROOT/benches/lib/cputime.sh line
 quit 0
 .endc
 .end

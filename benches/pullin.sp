@@ -14,8 +14,9 @@ Amrift pull-in bench: the whole transistor loop, no switch, 15 cycles from the l
 *    delay at vctrl = 0, or, if that is over 1.9 T (or the line stops there), vctrl for 1.9 T within 1 % of T;
 *    long = 2, vctrl for 2.3 T on code 0 within 1 % of T. Else the run fails.
 * 2. The run (benches/lib/loopnet.inc): factor n/2 (N = n, every tap) applied on cycle 0 with vctrl held at the
-*    start, released 0.5 ns later; no switch; run to cycle 15's edge plus 4 T, so a line at 2 T or slower is
-*    still timed.
+*    start, released 0.5 ns later; no switch. The transient stops 1.5 T after cycle 15's reference edge; if
+*    cycle 15's edge has reached fb by then (followed through the line: a line that has pulled in), the run ends
+*    there; else it goes on to cycle 15's edge plus 4 T, so a line at 2 T or slower is still timed.
 * Figures: err15_pct (|d - T| / T of cycle 15's edge, d its true delay followed through the line: a line at 2 T
 * reads 100 %); cycle_err_pct_K (K = 0 .. 15); d15_ratio (cycle 15's delay over T: 2 in a harmonic lock);
 * start_delay_ratio (the search's), start_cycle0_ratio (cycle 0's delay in the loop); the search's figures;
@@ -89,9 +90,28 @@ set sc_vdd = "$&cs_vdd"
 .include $ROOT/benches/lib/setcodes.ctl
 let x = (2 + 15)*T + 4*T
 set tstop = "$&x"
-* only the nodes the measures below read are kept
-save xdut.refd xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 xdut.fb vctrl clk_out
+let x = (2 + 15)*T + 1.5*T
+set tchk = "$&x"
+* only the nodes the measures and lock.txt read are kept (the line's for the true delay, vctrl)
+save xdut.refd xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 xdut.fb vctrl
+stop when time = $tchk
 tran 10p $tstop 0 25p
+* cycle 15's edge through the line by 1.5 T after its reference edge (quiet: not yet through reads 2): the run
+* ends here; else on to the 4 T end
+let x = (2 + 15)*T
+set fo_t0 = "$&x"
+set fo_n = "$&cs_n"
+set fo_vh = "$&vhalf"
+set fo_tend = "$tchk"
+set fo_quiet = 1
+.include $ROOT/benches/lib/follow.ctl
+if const.fo_bad = 0
+  set tend = "$tchk"
+  echo "note: cycle 15's edge came through by 1.5 T after its reference edge: the run ends there"
+else
+  set tend = "$tstop"
+  resume
+end
 wrdata lock.txt v(vctrl)
 * ---- true delay of each cycle's edge (benches/lib/cycles.ctl) ----
 set cy_last = 15
@@ -100,7 +120,7 @@ set cy_na = "$&cs_n"
 set cy_nb = "$&cs_n"
 set cy_T = "$&T"
 set cy_vh = "$&vhalf"
-set cy_tend = "$tstop"
+set cy_tend = "$tend"
 .include $ROOT/benches/lib/cycles.ctl
 let x = const.cy_d[0]/T
 echo "start_cycle0_ratio = $&x"

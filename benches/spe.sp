@@ -63,6 +63,9 @@ Amrift spe bench: static phase error, every N at the window's low, middle and hi
 *   spe_cpu_s              CPU seconds of the run (spe_wall_s its wall time)
 * Each point also prints its cycles (phase, refd - fb, charge) and its figure's o2 and out rise times.
 * Every measure is checked: a missing edge prints a line starting "Error:" and ends ngspice with status 1.
+* Step: 40 ps at most; trtol=1 (below) sets the steps through every edge, so the cap rarely binds: at 100 ps
+* (50 steps of the 5 ns reference) the run took as long (349 against 343 CPU-s, tt, build/cost-sw/spe_h100_tt
+* against spe_base_tt) and is not used. Only the vectors that the measures read are saved (the run's memory).
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/refrx.spice
 .include $ROOT/cells/lbias.spice
@@ -222,6 +225,8 @@ Shold vctrl hls hd 0 swhold
 
 .control
 set noaskquit
+save v(ref) v(c0) v(x0.o2) v(o25) v(o26) v(o27) v(o28) v(t5) v(t6) v(t7) v(t8) v(fb) v(refd)
+save i(vsen) v(up) v(dn) v(rupb) v(rdn)
 * ---- bookkeeping, all in the const plot before the first analysis ----
 let T = 5e-9
 let tr0 = 1e-9

@@ -39,7 +39,12 @@ Amrift switch-window deck (DR-2, DR-3): transistor retime + combiner + outbuf in
 *   d_rt_ps, d0_ps                 retime ref to band-bit delay (calibration run); cell 0's delay used
 *   min_half_pct, min_tpl_pulse_ps       4 -> 2.5, worst over t_a
 *   min_half_pct_35, min_tpl_pulse_ps_35 4 -> 3.5, worst over t_a
-*   (t_a: 100, 200, 250, 300, 333, 400, 450, 500 ps for 4 -> 2.5; 100, 250, 400, 500 ps for 4 -> 3.5)
+*   (t_a: 100, 250, 300, 333, 450, 500 ps for 4 -> 2.5; 100, 250, 500 ps for 4 -> 3.5: both ends of the
+*   design review's 100 to 500 ps, DR-2's bound 333 and case 450, and every t_a where a figure was worst in
+*   the eight-point sweep (100, 200, 250, 300, 333, 400, 450, 500; 4 -> 3.5 at 100, 250, 400, 500) of the
+*   clean-clone sign-off run of commit 3cb28c1 at all three corners. That sweep showed each figure flat or
+*   straight in t_a: half_pct within 0.03 % of the new period, pulse_ps and tap8_pulse_ps within 1 ps,
+*   first_half_pct, apply_ps, sel_ps, en1_fall_ps and bankb_ps straight lines in t_a)
 *   edges_err_max                  worst |output edges after t0 - expected| over both changes and every t_a;
 *                                  expected 3N up to the end, t0 + 3T + 0.8 ns: tap 8 at t0, taps 2..N of the
 *                                  edge launched at t0, N for each of the next two (nofix: 3N + 1, tap 1 too)
@@ -50,16 +55,23 @@ Amrift switch-window deck (DR-2, DR-3): transistor retime + combiner + outbuf in
 *   first_half_pct (the half-period begun by the old tap 8), tap8_pulse_ps (the first pulse after t0, old
 *   tap 8's), half_pct, pulse_ps (shortest), edges_err
 * A failed measure prints a line starting "Error:" and the deck quits with code 1.
-* Run time: one short calibration run and 12 transients of 27 ns at a 10 ps step, 6 to 8 minutes a corner on
-* one core.
+* Step: 25 ps at most (hmax), 50 steps of the shortest output cycle in the run (1.25 ns, factor 4 before the
+* switch); the taps' and the retime inputs' PWL corners are breakpoints. Against the 10 ps step of the sign-off
+* run of commit 3cb28c1 the figures moved by a quarter of a step or less: half-periods by 0 to -0.3 % of the
+* new period (up to 6 ps), detector pulses by -1 to +6 ps (longer at the 25 ps step: ff's shortest, 117.3 ps,
+* read 119.1 ps), apply instants by up to 3.3 ps (apply_err_ps 5.1 ps at ff against 1.9), d_rt_ps by up to
+* 2.5 ps (build/cost-sw/sw_new_tt and sw_new_ff against the sign-off run's logs).
+* Run time: one short calibration run and 9 transients of 27 ns, 7 to 9 CPU-minutes a corner on one core
+* (tt 444 s, ff 533 s; 970 and 1066 s with the 12 transients at a 10 ps step before).
 
 .include $ROOT/cells/dff.spice
 .include $ROOT/cells/retime.spice
 .include $ROOT/cells/combiner.spice
 .include $ROOT/cells/outbuf.spice
 
-* nn: new stage count (5 or 7) and ta: apply instant, both set by the control section; sh: retime ref shift
-.param T=5n tr=60p t0=11.5n d0=0 nn=5 ta=300p sh=0 nofix=0
+* nn: new stage count (5 or 7) and ta: apply instant, both set by the control section; sh: retime ref shift;
+* hmax: the largest time step (see the header; a hand run may set it)
+.param T=5n tr=60p t0=11.5n d0=0 nn=5 ta=300p sh=0 nofix=0 hmax=25p
 .param tauo={T/8} taun={T/nn} tabs={t0+ta}
 * time at which an edge entering cell 1 at s passes stage k: old speed before tabs, the rest at taun
 .func tp(s,k) {(s + k*tauo <= tabs) ? s + k*tauo : max(s,tabs) + (k - max(tabs-s,0)/tauo)*taun}
@@ -78,6 +90,7 @@ Vpt0 pt0 0 {t0/1n}
 Vpt pT 0 {T/1n}
 Vpd0 pd0 0 {d0/1n}
 Vpnf pnf 0 {nofix}
+Vphm phm 0 {hmax/1p}
 
 * ---- taps: five launches, two before t0 and three from t0 on ----
 Vt1 t1 0 PWL(0 0
@@ -207,7 +220,7 @@ Cout out 0 100f
 
 .control
 set noaskquit
-save v(vdd) v(pt0) v(pT) v(pd0) v(pnf) v(t1) v(q1) v(q2) v(q7) v(q8) v(q15) v(out) v(xc.p)
+save v(vdd) v(pt0) v(pT) v(pd0) v(pnf) v(phm) v(t1) v(q1) v(q2) v(q7) v(q8) v(q15) v(out) v(xc.p)
 * values that outlive a run live in the const plot (each run makes a new plot); scalars used in commands are
 * copied into variables
 setplot const
@@ -225,16 +238,19 @@ let tp = 0
 let vh = 0
 let d0 = 0
 let nf = 0
+let hm = 0
 op
 let const.t0 = v(pt0)*1e-9
 let const.tp = v(pT)*1e-9
 let const.vh = v(vdd)/2
 let const.d0 = v(pd0)*1e-9
 let const.nf = v(pnf)
+let const.hm = v(phm)*1e-12
 destroy
 setplot const
 set t0s = "$&t0"
 set vh = "$&vh"
+set hms = "$&hm"
 let x = t0 - 2*tp + 1.5e-9
 set tcal = "$&x"
 let x = t0 - 2*tp - 0.5e-9
@@ -253,7 +269,7 @@ end
 alterparam nn=5
 alterparam sh=0
 reset
-tran 10p $tcal 0 10p
+tran $hms $tcal 0 $hms
 let m = -1
 meas tran m when v(q2)=$vh rise=1 td=$tlsrch > /dev/null
 if m < 0
@@ -269,9 +285,10 @@ let x = d0*1e12
 echo {$tag}d0_ps = $&x
 
 * ---- the sweep: N 8 -> 5 (4 -> 2.5) and N 8 -> 7 (4 -> 3.5), t_a from 100 to 500 ps ----
-* t_a lists (ps): 4 -> 2.5 the full sweep; 4 -> 3.5 its ends and two inner points (run time)
-set ta25 = ( 100 200 250 300 333 400 450 500 )
-set ta35 = ( 100 250 400 500 )
+* t_a lists (ps): both ends, DR-2's bound (333) and case (450), and each worst point of the eight-point sweep
+* of the clean-clone sign-off run of commit 3cb28c1 (see the header)
+set ta25 = ( 100 250 300 333 450 500 )
+set ta35 = ( 100 250 500 )
 foreach nn 5 7
   alterparam nn=$nn
   if $nn = 5
@@ -290,7 +307,7 @@ foreach nn 5 7
     alterparam ta=$tas
     alterparam sh=$shs
     reset
-    tran 10p $tstop 0 10p
+    tran $hms $tstop 0 $hms
     let tn = 2*const.tp/$nn
     * apply instant = band bit b1 (q1) rising; sel s8 (q7) and en1 (q8) falling; each moves once, at the
     * capture on t0 (searched from t0 - T/2: with sh < 0 they may move just before t0); tap 1's first rise

@@ -13,12 +13,14 @@ Amrift taps bench: adjacent tap spacing error at each N's lock point, one mismat
 * the previous tap's (c0, t1, ..., t8; refd after c0, fb after t_N). Every measure is checked. The
 * reference is a 50 % duty PWL rising at te0 + k*T.
 *
-* Run 1 (search, one transient): three settings, each with one wavefront followed from c0 through all
-*   eight taps (every stage of this sample, so its mismatch is in the sum): (code 4, vmid) from the
-*   operating point, the wavefront of reference edge 0; (code 8, vmid) from 2 ns before edge 3 (a band
-*   change only: the legs switch at the cell); (code 8, hi = 0.61 VDD) from 2 ns before edge 5 (the bias
-*   lines settle within 1.5 ns, RL-5). Each change comes after the previous wavefront has left t8
-*   (checked). icp, the pump diode's current, at vmid and hi (lbias: linear over the window). For each N
+* Search (three transients, one a setting): each setting from its own operating point (its bias exactly
+*   settled), with one wavefront, reference edge 0's, followed from c0 through all eight taps (every stage
+*   of this sample, so its mismatch is in the sum): (code 4, vmid), (code 8, vmid), (code 8, hi = 0.61
+*   VDD). Each transient stops once t8 has risen (bound: two more reference edges, so that a lost pulse is
+*   followed into the next wavefront and reported). From the operating point and one period later the
+*   same setting's wavefronts agree within 0.7 ps (tt sample 1) and 3 ps (tt sample 2) over eight stages
+*   (build/cost-line/exp/th1, th2: edge 1 against edge 0). icp, the pump diode's current, averaged over
+*   each code-8 transient from 0.5 ns to its end: vmid and hi (lbias: linear over the window). For each N
 *   the N-stage delay D_N = t_N - c0 is fitted as D_N = a_N*r(c)/icp + b_N: a_N and b_N from code 8's
 *   two levels; r(c), the code's current share, 16/(8 + c) from the leg count (fixed leg of 8 units,
 *   b0..b3 of 1, 2, 4, 8), with a correction linear in the code set by code 4's wavefront (r(4) as
@@ -26,19 +28,22 @@ Amrift taps bench: adjacent tap spacing error at each N's lock point, one mismat
 *   (Code 4, not 0, anchors the slow end: in mismatch samples at tt the rising edges ran 20 to 35 %
 *   slower a stage than the falling ones at codes 0 to 2 near vmid, and the 2.5 ns pulse died inside the
 *   line, build/linebench/dbg3 and t3-tt3; the spacing run then reports it, pulse_lost.)
-* Run 2 (spacing, one transient): the four lock points in turn (code, vctrl, sel): N = 8 from the
+* Spacing (one transient): the four lock points in turn (code, vctrl, sel): N = 8 from the
 *   operating point, the wavefront of edge 0; N = 7, 6, 5 each from 3.2 ns before edge 2, 4, 6 (the
-*   bias lines settle within 1.5 ns, RL-5), after the previous N's fb edge (checked). From the
-*   operating point and one period later the same setting's wavefronts agree within 2 ps a stage and
-*   0.2 ps over eight stages (numerical noise; build/linebench/dbg3, edges 0 and 1). At each N: d = fb - refd (the loop holds it
-*   at T) and max over k = 2..N of |t_k - t_(k-1) - d/N| * T/d: the residual lock error (lock_err_pct)
-*   scales every stage delay alike (about as 1/I_u), so d/N and T/d take the spacing to the lock point
-*   to first order. spacing_err_ps: worst over N.
+*   bias lines settle within 1.5 ns, RL-5; a lead of 8.2 ns instead moved single stages by up to 7.5 ps
+*   and spacing_err_ps_N by up to 4 ps, build/cost-line/exp/tl8), after the previous N's fb edge
+*   (checked). From the operating point and one period later the same setting's wavefronts agree
+*   within 0.4 ps a stage at N = 8 (build/cost-line/exp/th1); at N = 5, whose stages take 1 ns, they
+*   differ by up to 7 ps a stage (th2), so N = 7, 6, 5 keep the previous wavefronts ahead of them.
+*   At each N: d = fb - refd (the loop holds it at T) and max over k = 2..N of
+*   |t_k - t_(k-1) - d/N| * T/d: the residual lock error (lock_err_pct) scales every stage delay alike
+*   (about as 1/I_u), so d/N and T/d take the spacing to the lock point to first order.
+*   spacing_err_ps: worst over N.
 * Figures: spacing_err_ps; spacing_err_ps_N; lock_code_N, lock_v_N; lock_err_pct (worst |d - T|/T over
 * N: the search's prediction error); lock_outside_window (lock points outside lo..hi); pulse_lost (N
 * whose followed edge died in the line: its spacing error is then the largest |stage - T/N|); mismatch (1 in a mismatch sample, from the kit's MC_MM_SWITCH); and,
 * in a run without mismatch, spacing_sys_ps (the systematic part with gate-pair loads; the line bench's
-* spacing_sys_ps has the real loads, DR-8).
+* spacing_sys_ps has the real loads, DR-8); taps_cpu_s and taps_wall_s, the run's CPU and wall seconds.
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/lbias.spice
 .include $ROOT/cells/dcell.spice
@@ -101,9 +106,13 @@ Xlr refd vdd vss gpair
 Xlf fb vdd vss gpair
 
 .control
+* only what the measures read
+save x1.c0 t1 t2 t3 t4 t5 t6 t7 t8 refd fb mm vibl#branch vim#branch
 let vd = @vdd[dc]
 let half = vd/2
 set half = "$&half"
+let stp = 0.9*vd
+set stp = "$&stp"
 let tper = 5e-9
 let te0 = 1e-9
 let tre = 50e-12
@@ -117,11 +126,9 @@ let nn[0] = 8
 let nn[1] = 7
 let nn[2] = 6
 let nn[3] = 5
-* search settings: code, vctrl, change time, followed edge
+* search settings: code, vctrl
 let sc = 0*vector(3)
 let sv = 0*vector(3)
-let sq = 0*vector(3)
-let st = 0*vector(3)
 let cchk = 4
 let sc[0] = cchk
 let sc[1] = 8
@@ -129,12 +136,6 @@ let sc[2] = 8
 let sv[0] = vmid
 let sv[1] = vmid
 let sv[2] = vhi
-let sq[0] = 0
-let sq[1] = 3
-let sq[2] = 5
-let st[0] = 0
-let st[1] = te0 + 3*tper - 2e-9
-let st[2] = te0 + 5*tper - 2e-9
 * wavefronts: t_k - c0, k = 1..8, of each search setting (index 9*s + k)
 let wf = 0*vector(27)
 let lockc = 0*vector(4)
@@ -145,21 +146,21 @@ let ct = 0*vector(8)
 let scv = 0*vector(8)
 let scd = 0*vector(8)
 let snn = 0*vector(8)
+* icp of each search setting
+let icps = 0*vector(3)
 let res = 0*vector(16)
 
-foreach run 1 2
-  if $run = 1
-    let ncv = 3
-    let k = 0
-    while k < 3
-      let ct[k] = st[k]
-      let scv[k] = sv[k]
-      let scd[k] = sc[k]
-      let snn[k] = 8
-      let k = k + 1
-    end
-    * the last wavefront (code 8 at hi): 9 stages well under 1 ns
-    let tend = te0 + 5*tper + 8e-9
+* runs 1, 2, 3: the search settings, each from its operating point; run 4: the spacing run
+foreach run 1 2 3 4
+  if $run < 4
+    let ss = $run - 1
+    let ncv = 1
+    let ct[0] = 0
+    let scv[0] = sv[ss]
+    let scd[0] = sc[ss]
+    let snn[0] = 8
+    * the bound: reference edges 0, 1 and 2 (the run stops once t8 has risen)
+    let tend = te0 + 2*tper + 8e-9
   else
     * N's lock point from 3.2 ns before edge q = 2i (N = 8 from the operating point), whose wavefront is
     * followed
@@ -228,7 +229,11 @@ foreach run 1 2
     alter @{$sn}[pwl] = pw
     let k = k + 1
   end
+  if $run < 4
+    stop when v(t8) > $stp
+  end
   tran 25p $&tend
+  delete all
   let ib = -1
   meas tran ib avg i(vibl) from=0 to=1e-9 > /dev/null
   if ib < 5e-6
@@ -238,58 +243,45 @@ foreach run 1 2
     let res[15] = ib
     meas tran mmx find v(mm) at=1e-9 > /dev/null
     let res[5] = mmx
-    * ---- each search setting: its wavefront followed from c0 through t8 ----
-    let s = 0
-    while s < 3
-      let te = te0 + sq[s]*tper
-      let tprev = -1
-      meas tran tprev when v(x1.c0)=$half rise=1 from=$&te > /dev/null
-      if tprev < 0
-        echo "ERROR: no c0 edge after $&te s (search setting $&s)"
-        quit 1
-      end
-      let t0x = tprev
-      let kk = 2
-      while kk < 10
-        set nb = $taps[$&kk]
-        let tx = -1
-        meas tran tx when v($nb)=$half rise=1 from=$&tprev > /dev/null
-        if tx < 0
-          echo "ERROR: no edge on $nb after $&tprev s (search setting $&s)"
-          quit 1
-        end
-        if tx - tprev > 0.8*tper
-          echo "ERROR: search setting $&s: the edge followed from c0 died before $nb (the pulse died in the line)"
-          quit 1
-        end
-        let ix = 9*s + kk - 1
-        let wf[ix] = tx - t0x
-        let tprev = tx
-        let kk = kk + 1
-      end
-      if s < 2
-        * the setting's wavefront must be out of the line before the next change
-        let tn = st[s + 1]
-        if tprev > tn
-          echo "ERROR: search setting $&s: t8 at $&tprev s, after the next change at $&tn s"
-          quit 1
-        end
-      end
-      let s = s + 1
-    end
-    let a = 0.5e-9
-    let b = st[2]
-    let icpm = -1
-    meas tran icpm avg i(vim) from=$&a to=$&b > /dev/null
-    let a = st[2] + 2e-9
-    let icphi = -1
-    meas tran icphi avg i(vim) from=$&a to=$&tend > /dev/null
-    if icpm < 1e-9 or icphi < icpm
-      echo "ERROR: icp does not rise with vctrl (vmid $&icpm A, hi $&icphi A)"
+  end
+  if $run < 4
+    * ---- the search setting's wavefront followed from c0 through t8 ----
+    let s = $run - 1
+    let te = te0
+    let tprev = -1
+    meas tran tprev when v(x1.c0)=$half rise=1 from=$&te > /dev/null
+    if tprev < 0
+      echo "ERROR: no c0 edge after $&te s (search setting $&s)"
       quit 1
     end
-    let res[1] = icphi
-    let res[2] = icpm
+    let t0x = tprev
+    let kk = 2
+    while kk < 10
+      set nb = $taps[$&kk]
+      let tx = -1
+      meas tran tx when v($nb)=$half rise=1 from=$&tprev > /dev/null
+      if tx < 0
+        echo "ERROR: no edge on $nb after $&tprev s (search setting $&s)"
+        quit 1
+      end
+      if tx - tprev > 0.8*tper
+        echo "ERROR: search setting $&s: the edge followed from c0 died before $nb (the pulse died in the line)"
+        quit 1
+      end
+      let ix = 9*s + kk - 1
+      let wf[ix] = tx - t0x
+      let tprev = tx
+      let kk = kk + 1
+    end
+    * icp over the transient, from 0.5 ns to its end
+    let b = time[length(time) - 1]
+    let icpx = -1
+    meas tran icpx avg i(vim) from=0.5e-9 to=$&b > /dev/null
+    if icpx < 1e-9
+      echo "ERROR: no pump diode current (search setting $&s)"
+      quit 1
+    end
+    let icps[s] = icpx
   else
     let i = 0
     while i < 4
@@ -383,12 +375,18 @@ foreach run 1 2
     end
   end
   destroy all
-  if $run = 1
+  if $run = 3
     * ---- lock points: D_N = a_N*r(c)/icp + b_N ----
-    let icphi = res[1]
-    let icpm = res[2]
+    let icpm = icps[1]
+    let icphi = icps[2]
+    if icpm < 1e-9 or icphi < icpm
+      echo "ERROR: icp does not rise with vctrl (vmid $&icpm A, hi $&icphi A)"
+      quit 1
+    end
+    let res[1] = icphi
+    let res[2] = icpm
     let gi = (icphi - icpm)/(vhi - vmid)
-    echo "search wavefronts, t_k - c0 for k = 1..8 (ps): code 2 at vmid, code 8 at vmid, code 8 at hi"
+    echo "search wavefronts, t_k - c0 for k = 1..8 (ps): code 4 at vmid, code 8 at vmid, code 8 at hi"
     let s = 0
     while s < 3
       set row = " "
@@ -478,6 +476,7 @@ if res[5] < 0.5
   let x = sw*1e12
   echo "spacing_sys_ps = $&x"
 end
+shell sh $ROOT/benches/lib/cputime.sh taps
 quit 0
 .endc
 .end

@@ -37,7 +37,8 @@ model:
   1 - beta; cell 0 carries vctrl too, so it decays a little faster), err15 from +-0.3 T per N,
   and the CPU time (cpu_min: this process and every child: ngspice, Icarus);
 - rj_ps: model/jitter.py's random jitter at 800 MHz (the noise part of the model).
-compare: the same block measurements, then the corner's whole transistor loop (cells/amrift.spice,
+compare: the same block measurements (the line at three control voltages, the pump's small-signal
+slope at N = 8 alone), then the corner's whole transistor loop (cells/amrift.spice,
 model/decks/compare.sp) started at the N = 8 lock point found on the line alone, factor 4, the
 reference stepped by 0.1 T (one long period), and the model on the same step from the same lock
 point: match_pct = max over 20 periods of |e_transistors - e_model| as a share of the step.
@@ -74,11 +75,14 @@ def say(name, value):
 
 def measure(corner, mode="model"):
     """The block measurements at the corner. compare stays within 0.1 T of its lock point, so its line
-    tables leave out the lowest control voltage (0.15 VDD, the slowest part of the line deck)."""
+    tables leave out the lowest control voltage (0.15 VDD, the slowest part of the line deck); it runs
+    at N = 8 alone, so the pump's small-signal slope is measured there alone (the model's charge at N
+    is Q(e) times slope_N / slope_8: at N = 8 the other slopes are not read)."""
     out = {}
     levels = (0.5, 0.39, 0.61) if mode == "compare" else None
+    ns = (8,) if mode == "compare" else (8, 7, 6, 5)
     for name, fn in (("line", lambda c: blocks.measure_line(c, levels)), ("step", blocks.measure_bias_step),
-                     ("pump", lambda c: blocks.measure_pump(c, out["line"])), ("ld", blocks.measure_lockdet),
+                     ("pump", lambda c: blocks.measure_pump(c, out["line"], ns=ns)), ("ld", blocks.measure_lockdet),
                      ("win", blocks.measure_wincmp)):
         c0 = corner.cpu_s
         out[name] = fn(corner)

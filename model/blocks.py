@@ -162,19 +162,24 @@ def measure_line(corner, levels=None):
     for j, v in enumerate(vs):
         # the codes in small steps: a change of several codes leaves the stage's delay off for a few
         # periods (working-tree cells at tt: 0 -> 5 read 10 % slow in the first period), one code
-        # settles within a period. At the other levels each measured code follows two one-code steps.
-        sched = list(range(16)) if j == 0 else [0, 3, 4, 5, 8, 9, 10, 13, 14, 15]
-        # at the lowest level a stage may take up to 0.45 T: each code holds two periods there, so the
-        # edge launched in the first is through both cells before the code moves
+        # settles within a period. At the other levels each measured code follows a jump of four codes
+        # and a one-code step: 0, 4, 5, 9, 10, 14, 15 (bench model, tt, build/cost-model: the same
+        # delays to 0.01 ps as after two one-code steps, 0, 3, 4, 5, 8, ...).
+        sched = list(range(16)) if j == 0 else [0, 4, 5, 9, 10, 14, 15]
+        codes = list(range(16)) if j == 0 else list(FEW)
+        # at the lowest level a stage may take up to 0.45 T: each measured code holds two periods there,
+        # so the edge launched in the first is through both cells before the code moves (a code stepped
+        # through holds one: no edge of its period is read)
         rep = 2 if fracs[j] < 0.3 else 1
-        run = corner.run("line.sp", f"line_{j}", {"vc": v, "nc": len(sched) * rep},
-                         {"stim.inc": _code_stim([c for c in sched for _ in range(rep)], vdd)})
+        hold = [rep if c in codes else 1 for c in sched]
+        first = [sum(hold[:k]) for k in range(len(sched))]
+        run = corner.run("line.sp", f"line_{j}", {"vc": v, "nc": sum(hold)},
+                         {"stim.inc": _code_stim([c for c, h in zip(sched, hold) for _ in range(h)], vdd)})
         t, icp, ref, a, b, fb, refd = read_table(run / "line.txt", 7)
         icp_lev.append(abs(np.median(icp[-50:])))
-        codes = list(range(16)) if j == 0 else list(FEW)
         for c in codes:
             k = sched.index(c)
-            t0 = 5e-9 + k * rep * T_REF
+            t0 = 5e-9 + first[k] * T_REF
             # the edge launched by the reference rise at t0 + 1 ns (the code changed at t0)
             try:
                 e = follow(t, [("ref", ref), ("a", a), ("b", b), ("fb", fb)], vdd / 2, t0 + 0.5e-9, t0 + rep * T_REF)
@@ -269,31 +274,38 @@ def _charges(t, i, n_periods):
     for k in range(n_periods):
         t0 = 5e-9 + k * T_REF - T_REF / 2
         t1 = t0 + T_REF
+        if t[-1] < t1 - 1e-15:
+            raise MeasureError(f"pump: the run ends at {t[-1] * 1e9:.3f} ns, before period {k}'s window")
         m = (t > t0) & (t < t1)
         tt = np.concatenate(([t0], t[m], [t1]))
         q.append(-np.trapezoid(np.interp(tt, t, i), tt))  # the meter counts current out of the source
     return np.array(q)
 
 
-def measure_pump(corner, line, vc=None):
-    """Q(e) at vmid (sel = 8, small and large e), the small-signal slope at every N, the held currents
-    against vctrl, and the loop capacitance. Charges in C, currents in A, times in s."""
+def measure_pump(corner, line, vc=None, ns=(8, 7, 6, 5)):
+    """Q(e) at vmid (sel = 8, small and large e), the small-signal slope at each N of NS (8 first), the
+    held currents against vctrl, and the loop capacitance. Charges in C, currents in A, times in s."""
     vdd = corner.vdd
     vc = vc if vc is not None else round(0.5 * vdd, 4)
     bias = {"icp": f"{float(np.interp(vc, line['v_dc'], line['icp_dc'])):.5g}", "ibc": f"{line['ibc']:.5g}"}
+    if ns[0] != 8:
+        raise MeasureError("pump: the slopes are measured from N = 8 on")
     # run A (fine time step): e = 0 and +-25 ps, each held two periods (the second read), at N = 8,
-    # then at N = 7, 6, 5: the small-signal slope at each N (a coarser step or larger e moved the ratios
-    # between N by 5 %)
+    # then at the other N of NS: the small-signal slope at each N (a coarser step or larger e moved the
+    # ratios between N by 5 %). It stops at the end of its last period (tend = tw: the weak currents
+    # and the capacitance probe are run B's); the charges of its periods are those of the full run
+    # (bench model, tt, build/cost-model: the same to 0.01 aC in every period).
     plan = [(0, 8), (0, 8), (-25, 8), (-25, 8), (0, 8), (0, 8), (25, 8), (25, 8)]
-    for n in (7, 6, 5):
+    for n in ns[1:]:
         plan += [(-25, n), (-25, n), (-25, n), (25, n), (25, n)]
-    run = corner.run("pump.sp", "pump_small", {"vc": vc, "np": len(plan), "ts": "5p", "tm": "10p", **bias},
+    run = corner.run("pump.sp", "pump_small", {"vc": vc, "np": len(plan), "ts": "5p", "tm": "10p", **bias,
+                                               "tend": "{tw}"},
                      {"stim.inc": _stim(plan)})
     t, i, v = read_table(run / "pump_q.txt", 3)
     q = _charges(t, i, len(plan))
     small = {-25: q[3], 0: q[5], 25: q[7]}
     slope = {8: (q[7] - q[3]) / 50e-12}
-    for j, n in enumerate((7, 6, 5)):
+    for j, n in enumerate(ns[1:]):
         slope[n] = (q[8 + 5 * j + 4] - q[8 + 5 * j + 2]) / 50e-12
     # run B (coarser step): large e at N = 8, each held two periods; then the weak currents and the
     # capacitance probe

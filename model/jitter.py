@@ -21,7 +21,9 @@ complements); the cell is held at about 15 instants of its cycle, and each devic
 weighted by its own noise at each instant (its noise is cyclostationary: the NAND's nfets are off
 before the edge, the dump follower carries the leg current until it); the receiver's and combiner's
 devices are taken at their node's crossing. A device between two kicked nodes moves charge from one
-to the other (kernel difference).
+to the other (kernel difference). The combiner's bias points run in two ngspice runs, one for each
+output edge (each point's hold sources set by `alter`, each .noise on its own operating point; 22 runs
+of their own cost three times the CPU).
 
 Timing noise of an edge from a device: x = integral Gamma(tau) i(t_e + tau) dtau; sampled once a
 reference period T its spectrum (two-sided, per Hz at the rate 1/T) is
@@ -158,19 +160,24 @@ def _last_before(cross, after, before, what):
 
 def _wrdata(path):
     """Per-device noise of one .noise run: {device: (freq, total, flicker)} in A/sqrt(Hz) (1 V per A)."""
-    lines = Path(path).read_text().splitlines()
-    names = lines[0].split()
-    data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    with open(path) as f:
+        names = f.readline().split()
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as e:
+        raise JitterError(f"{path}: unreadable noise table ({e})")
     if data.ndim != 2 or data.shape[1] != len(names):
         raise JitterError(f"{path}: unreadable noise table")
     freq = data[:, 0]
+    cols = [i for i, name in enumerate(names) if name.startswith("onoise") and name != "onoise_spectrum"]
+    bad = ~(np.isfinite(data[:, cols]) & (data[:, cols] >= 0)).all(axis=0)
+    if bad.any():
+        name = names[cols[int(np.argmax(bad))]]
+        raise JitterError(f"{path}: {name} is nan or negative (a fully-on device's thermal noise?)")
     total, flick = {}, {}
-    for i, name in enumerate(names):
-        if not name.startswith("onoise") or name == "onoise_spectrum":
-            continue
+    for i in cols:
+        name = names[i]
         col = data[:, i]
-        if not np.all(np.isfinite(col)) or np.any(col < 0):
-            raise JitterError(f"{path}: {name} is nan or negative (a fully-on device's thermal noise?)")
         rest = name[len("onoise") + 1:]
         if rest.startswith("m."):
             parts = rest[2:].split(".")
@@ -273,12 +280,24 @@ class Kernel:
         return float(np.trapezoid(np.interp(fine, t, g, 0, 0) * np.interp(fine, to, go, 0, 0), fine))
 
     def ft(self, f):
-        """Gamma^(f) = integral Gamma(tau) exp(+j 2 pi f tau) dtau of the piecewise-linear kernel."""
+        """Gamma^(f) = integral Gamma(tau) exp(+j 2 pi f tau) dtau of the piecewise-linear kernel.
+
+        The trapezoid rule on 2000 even points tau_i = tau_0 + i h: sum_i w_i Gamma_i exp(j 2 pi f tau_i)
+        = exp(j 2 pi f tau_0) * sum_i w_i Gamma_i r^i with r = exp(j 2 pi f h), a polynomial in r
+        evaluated by Horner's rule (|r| = 1: no growth of rounding errors)."""
         t, g = self._grid()
         fine = np.linspace(t[0], t[-1], 2000)
         gf = np.interp(fine, t, g)
-        f = np.atleast_1d(f)
-        return np.trapezoid(gf[None, :] * np.exp(2j * np.pi * f[:, None] * fine[None, :]), fine, axis=1)
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        h = (fine[-1] - fine[0]) / (len(fine) - 1)
+        c = gf * h
+        c[0] *= 0.5
+        c[-1] *= 0.5
+        r = np.exp(2j * np.pi * f * h)
+        acc = np.zeros(f.shape, dtype=complex)
+        for ci in c[::-1]:
+            acc = acc * r + ci
+        return np.exp(2j * np.pi * f * fine[0]) * acc
 
     def minus(self, other, name):
         grid = np.union1d(self.t, other.t)
@@ -386,9 +405,10 @@ def cell_kernels(work, setup, base, T, N, kicked, static):
     tf, t0 = T / 2, 1e-9
     vdd = base["vdd"]
     probes = ["in"] + kicked + static
-    ctl = (".control\nrun\nset filetype=binary\nwrite cells.raw v(in) "
-           + " ".join(f"v(q{j})" for j in range(8)) + " "
-           + " ".join(_cell_probe(n) for n in kicked + static if n != "out") + "\n.endc\n")
+    vecs = ("v(in) " + " ".join(f"v(q{j})" for j in range(8)) + " "
+            + " ".join(_cell_probe(n) for n in kicked + static if n != "out"))
+    # only the vectors written to cells.raw are kept
+    ctl = f".control\nsave {vecs}\nrun\nset filetype=binary\nwrite cells.raw {vecs}\n.endc\n"
     # --- unkicked run: three input periods
     folder = work / "cells0"
     _run("noise_cells.sp", folder, {"setup.inc": setup, "kick.inc": "", "ctl.inc": ctl,
@@ -667,6 +687,38 @@ def held_noise(work, setup, base, deck, folder_name, hold, senses, src, extra=""
     return {s: _wrdata(folder / f"n_{s}.txt") for s in senses}, log
 
 
+def held_noise_points(work, setup, base, deck, group, points, src, hold_inc, freq=NOISE_FREQ):
+    """Several bias points of one held-node deck in one ngspice run: the circuit is read once, and before
+    each point's analyses every hold source is set to that point's value (`alter`; each .noise solves
+    its own operating point). POINTS: [(folder name, {source: value}, [(sense, out file)], extra)]; each
+    point's tables go to WORK/<folder name>/ as a run of its own would write them. HOLD_INC: the deck's
+    hold.inc (the circuit as the first point holds it). Returns the log (one for the group,
+    WORK/GROUP/run.log)."""
+    lines = [".control", "set wr_vecnames", "set wr_singlescale"]
+    k = 0
+    for name, values, senses, extra in points:
+        (work / name).mkdir(parents=True, exist_ok=True)
+        lines.append(f"echo \"point {name}\"")
+        lines += [f"alter {src_name} dc = {v:.10g}" for src_name, v in values.items()]
+        for sense, out in senses:
+            lines += [f"noise v({sense}) {src} {freq} 1", f"setplot noise{2 * k + 1}",
+                      f"wrdata {work / name / out} all"]
+            k += 1
+        if extra:
+            lines.append(extra)
+    lines += [".endc", ""]
+    files = {"setup.inc": setup, "params.inc": _params(base), "hold.inc": hold_inc, "cmds.inc": "\n".join(lines)}
+    return _run(deck, work / group, files)
+
+
+def _hold_sources(deck):
+    """{parameter key: source name} of the hold sources of a held-node deck (`Vx a b {h_key}`)."""
+    out = {}
+    for m in re.finditer(r"(?im)^(v\w+)\s+\S+\s+\S+\s+\{h_(\w+)\}", (DECKS / deck).read_text()):
+        out[m[2].lower()] = m[1].lower()
+    return out
+
+
 # ---------------------------------------------------------------------------------------------
 # netlist topology (device -> drain, source) of a leaf subcircuit
 
@@ -757,10 +809,14 @@ def _phi(Sy, f, T):
 # ---------------------------------------------------------------------------------------------
 # the pump
 
-def pump_window(work, setup, base, T, vctrl, de=20e-12):
-    """Transient: overlap of rup and rdn at zero error (s), dV/de (V/s) and C (F)."""
+def pump_window(work, setup, base, T, vctrl, de=20e-12, full=True):
+    """Transient: overlap of rup and rdn at zero error (s), and with FULL, dV/de (V/s) and C (F).
+
+    The bench takes only the overlap (its dQ/de and C come from the block measurements): without FULL
+    the run stops after the zero-error cycles whose overlap is read (cycles 3 to 5, each window ending
+    1.5 ns after its edge), and writes neither the error steps nor the charge step."""
     t0, n0, n1 = 1e-9, 6, 4
-    ncyc = n0 + 2 * n1
+    ncyc = n0 + 2 * n1 if full else n0
     edges = []
     for k in range(ncyc):
         e = 0.0 if k < n0 else (de if k < n0 + n1 else -de)
@@ -772,20 +828,16 @@ def pump_window(work, setup, base, T, vctrl, de=20e-12):
                 f"{tk + T / 2 + 25e-12:.7e} 0"]
     tq = t0 + ncyc * T + 1e-9
     q = 20e-15
-    stim = (f"Vfb fb 0 PWL({' '.join(pts)})\n"
-            f"Iq 0 vctrl PWL(0 0 {tq:.7e} 0 {tq + 10e-12:.7e} {q / 2e-9:.7e} "
-            f"{tq + 2e-9:.7e} {q / 2e-9:.7e} {tq + 2.01e-9:.7e} 0)\n")
-    params = dict(base, vctrl=vctrl, T=T, t0=t0, ncyc=ncyc, tstop=tq + 3e-9, tmax=20e-12)
+    stim = f"Vfb fb 0 PWL({' '.join(pts)})\n"
+    if full:
+        stim += (f"Iq 0 vctrl PWL(0 0 {tq:.7e} 0 {tq + 10e-12:.7e} {q / 2e-9:.7e} "
+                 f"{tq + 2e-9:.7e} {q / 2e-9:.7e} {tq + 2.01e-9:.7e} 0)\n")
+    tstop = tq + 3e-9 if full else t0 + (n0 - 1) * T + 2e-9
+    params = dict(base, vctrl=vctrl, T=T, t0=t0, ncyc=ncyc, tstop=tstop, tmax=20e-12)
     folder = work / "pumpt"
     _run("noise_pumpt.sp", folder, {"setup.inc": setup, "params.inc": _params(params), "stim.inc": stim})
     d = _read_raw(folder / "pumpt.raw")
     t, v = d["time"], d["v(vctrl)"]
-    samp = [float(np.interp(t0 + k * T + 0.6 * T, t, v)) for k in range(ncyc)]
-    steps = np.diff(samp)
-    dv0 = np.mean(steps[2:n0 - 1])
-    dvp = np.mean(steps[n0:n0 + n1 - 1])
-    dvm = np.mean(steps[n0 + n1:n0 + 2 * n1 - 1])
-    dvde = (dvp - dvm) / (2 * de)
     # overlap of rup and rdn high in the zero-error cycles 3..n0-1
     up = d["v(rup)"] > vdd / 2
     dn = d["v(rdn)"] > vdd / 2
@@ -793,8 +845,20 @@ def pump_window(work, setup, base, T, vctrl, de=20e-12):
     ons = []
     for k in range(3, n0):
         sel = (t > t0 + k * T - 0.5e-9) & (t < t0 + k * T + 1.5e-9)
+        if t[-1] < t0 + k * T + 1.5e-9 - 1e-13:
+            raise JitterError(f"pump transient: the run ends before cycle {k}'s overlap window")
         ons.append(float(np.trapezoid(both[sel], t[sel])))
     t_on = float(np.mean(ons))
+    if not full:
+        if not 10e-12 < t_on < 1e-9:
+            raise JitterError(f"pump transient: on time {t_on * 1e12:.1f} ps")
+        return {"t_on_s": t_on}
+    samp = [float(np.interp(t0 + k * T + 0.6 * T, t, v)) for k in range(ncyc)]
+    steps = np.diff(samp)
+    dv0 = np.mean(steps[2:n0 - 1])
+    dvp = np.mean(steps[n0:n0 + n1 - 1])
+    dvm = np.mean(steps[n0 + n1:n0 + 2 * n1 - 1])
+    dvde = (dvp - dvm) / (2 * de)
     vq0 = float(np.interp(tq - 0.2e-9, t, v))
     vq1 = float(np.interp(tq + 2.5e-9, t, v))
     C = q / (vq1 - vq0)
@@ -885,19 +949,30 @@ def random_jitter(workdir, loop, plot=False, png=None):
                             ["sa" if name == "a" else "sref"], "vin", freq=NOISE_FREQ_SMALL)
         rx_psd[name] = res["sa" if name == "a" else "sref"]
     # combiner and buffer, at the tap-1 (rising) and tap-2 (falling) edges
+    # one run for each edge's 11 points (one run for all 22 held 1.4 GB: ngspice keeps every .noise
+    # plot; a run for each point cost three times the CPU)
     comb_psd = {}
+    srcs = _hold_sources("noise_comb.sp")
     for parity, m in oinfo["tap_of"].items():
+        points = []
         for kind in COMB_KINDS:
             node = _comb_node(kind, 0, m).split(".")[-1] if kind not in ("cout", "mid", "clk") else kind
-            sense = "s" + node
-            res, _ = held_noise(work, setup, base_c, "noise_comb.sp", f"comb_{parity}_{kind}",
-                                obias[(kind, parity)], [sense], "vt1", freq=NOISE_FREQ_SMALL)
-            comb_psd[(kind, parity)] = res[sense]
+            hold = {k: v for k, v in obias[(kind, parity)].items() if k != "at"}
+            if set(hold) != set(srcs):
+                raise JitterError(f"combiner hold: the bias point has {sorted(set(hold) - set(srcs))} and "
+                                  f"the deck holds {sorted(set(srcs) - set(hold))} besides")
+            points.append((f"comb_{parity}_{kind}", {srcs[k]: v for k, v in hold.items()},
+                           [("s" + node, f"n_s{node}.txt")], ""))
+        first = {k: v for k, v in obias[(COMB_KINDS[0], parity)].items() if k != "at"}
+        held_noise_points(work, setup, base_c, "noise_comb.sp", f"comb_{parity}_points", points, "vt1",
+                          _params({f"h_{k}": v for k, v in first.items()}), freq=NOISE_FREQ_SMALL)
+        for (name, _, senses, _), kind in zip(points, COMB_KINDS):
+            comb_psd[(kind, parity)] = _wrdata(work / name / senses[0][1])
     # pump
     if "t_on_s" in loop:
         pw = {"t_on_s": float(loop["t_on_s"])}
     else:
-        pw = pump_window(work, setup, base, T, vctrl)
+        pw = pump_window(work, setup, base, T, vctrl, full=False)
     log = _run("noise_pump.sp", work / "pump", {"setup.inc": setup, "params.inc": _params(base)})
     pump_net = _echo(log, "pump_net_ua")
     pump_noise = _wrdata(work / "pump/pump_noise.txt")

@@ -62,10 +62,11 @@ lparams = "\n".join(f".param ba{k}={{c{k}+ta}} bb{k}={{c{k}+(pp-1)*T}} tn{k}={{x
                     f"+ pa{k}={{pb{k-1}+(ba{k}-bb{k-1})/tl{k-1}}} pb{k}={{pa{k}+(bb{k}-ba{k})/tn{k}}}" for k in range(1, K + 1))
 xsrc = "\n".join(f"Vx{k} px{k} 0 {{xd(n{k})}}" for k in range(1, K + 1))
 nparams = " ".join(f"n{k}={n}" for k, n in enumerate(NNEW, 1))
-subst = dict(DATA="\n".join(data), PHI=phi_pts, INV=inv, SHAPE=shape, REQ=req, CPARAMS=cparams,
+savepx = " ".join(f"v(px{k})" for k in range(1, K + 1))
+subst = dict(SAVEPX=savepx, DATA="\n".join(data), PHI=phi_pts, INV=inv, SHAPE=shape, REQ=req, CPARAMS=cparams,
              LPARAMS=lparams, XSRC=xsrc, NPARAMS=nparams,
              NNEWV=" ".join(map(str, NNEW)), NOLDV=" ".join(map(str, NOLD)),
-             TEND="{c%d+2*T}" % K, K=str(K), N0=str(NS[0]))
+             TEND="{c%d+2*T}" % K, K=str(K), KM1=str(K - 1), N0=str(NS[0]))
 tpl = (ROOT / "benches/gen/restart.tpl.sp").read_text()
 for k, v in subst.items():
     tpl = tpl.replace("@" + k + "@", v)

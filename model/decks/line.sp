@@ -6,10 +6,11 @@ Amrift model deck: stage delay of the line against the band code at one control 
 * output a carries c0's load (the dummy multiplexer, a combiner input, two flop clocks, 10 fF of
 * wire) and feeds the dummy multiplexer (refd). Cell B is the stage under test: its output b carries
 * t8's load (the feedback multiplexer, selected by s8, three more multiplexer inputs, a combiner
-* input, two flop clocks, 10 fF, and cell C's input). The band code steps through the {nc} codes of
-* the stimulus file the model script writes (stim.inc: the sources Vb0..Vb3), one reference period
-* each from 5 ns on (the first code also before), changing 1 ns before the reference edge, so the edge
-* launched in each period sees one code in both cells. The model script follows each edge through the stage from
+* input, two flop clocks, 10 fF, and cell C's input). The band code steps through the codes of the
+* stimulus file the model script writes (stim.inc: the sources Vb0..Vb3), {nc} reference periods from
+* 5 ns on, one a code (two a measured code at the lowest control voltage; the first code also before),
+* changing 1 ns before the reference edge, so the edge launched in each period sees one code in both
+* cells. The model script follows each edge through the stage from
 * the written waveforms (ref, then a, then b, then fb; refd after a): tau = b - a, and the
 * multiplexers' difference delta = (fb - b) - (refd - a), so the N-stage delay is N*tau + delta.
 * icp (the pump's current, k*I_u) is written too.
@@ -76,6 +77,8 @@ Xpf fb vdd 0 gpair wn=0.84 wp=1
 Cwr refd 0 5f
 Cwf fb 0 5f
 .options method=trap klu
+* only the vectors written to line.txt are kept
+.save vim#branch v(ref) v(a) v(b) v(fb) v(refd)
 .tran 5p {tstop} 0 20p
 .control
 set wr_singlescale

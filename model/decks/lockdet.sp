@@ -32,6 +32,8 @@ X1 refd t2 t3 t4 t6 s5 s6 s7 s8 fup fdn upper lower vdd 0 lockdet
 Cu upper 0 3f
 Cl lower 0 3f
 .options method=trap klu
+* only the vectors written to lockdet.txt are kept
+.save v(t2) v(x1.t2d) v(x1.q2) v(x1.q2d) v(x1.q3) v(x1.q4) v(x1.q6)
 .tran 10p {5n + (nv + 1)*5n} 0 20p
 .control
 set wr_singlescale

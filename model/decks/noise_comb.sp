@@ -1,10 +1,13 @@
-Amrift jitter model: noise currents of the combiner's and buffer's devices at a bias point
+Amrift jitter model: noise currents of the combiner's and buffer's devices at their bias points
 * combiner + outbuf into 100 fF at factor 4 with their signal nodes held by ideal sources at the voltages the
 * unkicked combiner fixture (noise_outs.sp, xc0 and xo0) had when the node named by the run crossed VDD/2 on
-* the edge of tap 1 or tap 2, whichever makes the rising output edge, or of the other (hold.inc). The nodes of
+* the edge of tap 1 or tap 2, whichever makes the rising output edge, or of the other. The nodes of
 * the kicked set reach their sources through 0 V meters read by CCVSs (1 V per A), so .noise gives each
 * device's noise current into that node; the stack nodes and the detectors' delay chains are left free.
-* cmds.inc runs .noise at the meter this bias point serves. KLU breaks .noise: the sparse solver is used here.
+* The bias points of one output edge (rising or falling: 11, each kicked node's crossing) are taken in turn
+* in one run: cmds.inc (written by model/jitter.py) sets every hold source to the point's value
+* (alter; hold.inc gives the first point's) and runs .noise at the meter that point serves (each .noise
+* solves its own operating point). KLU breaks .noise: the sparse solver is used here.
 .include setup.inc
 .include params.inc
 .include hold.inc

@@ -56,6 +56,13 @@ Xc3 t1 t2 t3 t4 t5 t6 t7 t8 vdd vdd vdd vdd vdd vdd vdd vdd cout3 vdd vss combin
 Xo3 cout3 ck3 vdd vss outbuf
 C3 ck3 0 100f
 .include kick.inc
+* only the vectors written to outs.raw are kept
+.save v(rin) v(ref0) v(ref1) v(ref2) v(ck0) v(ck1) v(ck2) v(ck3)
++ v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8)
++ v(xr0.xrx.a) v(xr0.clkl)
++ v(xc0.k1) v(xc0.k2) v(xc0.k3) v(xc0.k4) v(xc0.k5) v(xc0.k6) v(xc0.k7) v(xc0.k8)
++ v(xc0.a15) v(xc0.a37) v(xc0.a26) v(xc0.a48) v(xc0.bodd) v(xc0.bevn) v(xc0.p) v(xc0.pb) v(xc0.ck)
++ v(xc0.x) v(xc0.xb) v(xc0.xk) v(xc0.xd) v(xc0.y) v(xc0.yq) v(xc0.yk) v(cout0) v(xo0.mid)
 .tran 1p {tstop} 0 {tmax}
 .control
 run

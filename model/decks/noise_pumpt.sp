@@ -6,6 +6,8 @@ Amrift jitter model: the pump's on time at lock, its charge per unit of phase er
 * Late in the run, after the edges, a current source puts a known charge on vctrl (stim.inc), which gives C.
 * model/jitter.py reads vctrl between pulses (charge per cycle over the error: dQ/de), the overlap of rup and
 * rdn high at zero error (the time both halves drive vctrl: the pump noise's window) and the charge step.
+* The loop bench takes only the overlap: its stimulus then has the zero-error cycles alone, no error steps
+* and no charge step, and the run stops 2 ns after the last of them (model/jitter.py, pump_window).
 .include setup.inc
 .include params.inc
 .options method=trap klu
@@ -21,6 +23,8 @@ Vvmid vmid 0 {vdd/2}
 Xcp rup rupb rdn rdnb 0 icp ibc 0 vmid 0 0 0 vdd vctrl vdd 0 cp
 .ic v(vctrl)={vctrl}
 .include stim.inc
+* only the vectors written to pumpt.raw are kept
+.save v(vctrl) v(rup) v(rdn) v(refd) v(fb)
 .tran 1p {tstop} 0 {tmax}
 .control
 run

@@ -15,13 +15,15 @@ Amrift model deck: the pump's charge per reference cycle Q(e) and the loop capac
 * refd and fb quiet, the lock detector's forces are held with weak high, vctrl still held: upper
 * from tw to tw + 4 ns, then lower to tw + 8 ns (the script averages the meter's current over the
 * last 2 ns of each: the weak up and down currents); then the switch opens and an ideal 20 uA flows
-* into vctrl for 10 ns: C = 200 fC over vctrl's rise. Time step: {ts} (most {tm}).
+* into vctrl for 10 ns: C = 200 fC over vctrl's rise. Time step: {ts} (most {tm}). The run stops at
+* {tend}: after the capacitance probe, or at tw for the small-error run, which reads its periods alone.
 .include $HEADER
 .include $NETLIST
 .include stim.inc
 .param vc=0.9 np=30 ts=5p tm=10p icp=26u ibc=10u
 .param tw={5n + np*5n + 2n}
 .param tq={tw + 9n}
+.param tend={tq + 14n}
 Vdd vdd 0 {vdd}
 Iicp icp 0 {icp}
 Iibc ibc 0 {ibc}
@@ -56,7 +58,9 @@ Shold vsm vctrl hold 0 holdsw
 Iinj 0 vctrl pwl(0 0 {tq + 1n} 0 {tq + 1.01n} 20u {tq + 11n} 20u {tq + 11.01n} 0)
 * SPARSE, not KLU: with KLU the transient stopped at 65 ps (time step too small at the pump's act/actb)
 .options method=trap sparse
-.tran {ts} {tq + 14n} 0 {tm}
+* only the vectors written to pump_q.txt are kept
+.save vmet#branch v(vctrl)
+.tran {ts} {tend} 0 {tm}
 .control
 set wr_singlescale
 set wr_vecnames

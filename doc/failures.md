@@ -1062,3 +1062,238 @@ run), on the working tree's cells of the day.
   window's middle. Fix: open (pending row lock_typical): the V-to-I needs range above the window
   (a larger tail current and degeneration, or a wider pair), or the start must be made with the next
   faster code, which is a change of what the row measures and is not made here.
+
+## Design failures: the sign-off run's cost and the line's reach (session of 2026-12-21)
+
+The last submission's CI (the clean-clone test command, six sign-off runs at a time) did not finish within
+CI's 120 minutes: the benches' CPU time, not their figures, was the failure. Each part's notes follow, as
+their helpers wrote them (runs under `build/<part>/` on this machine, one ngspice thread a run).
+
+### lbias above the window (the line's reach: loop_start_low, lock_typical, pullin_lock)
+
+- **The loop's start at -0.3 was out of the line's reach: I1 saturates at 2 It from ~0.78 VDD on.** Run:
+  benches/unit/line_reach.sp (the line as the loop holds it, the band search's code, vctrl = VDD, edges followed
+  refd to fb): 0.720 T at tt (code 6), 0.803 T at ss 125 C (code 8), 0.647 T at N = 5 tt (code 0) against 0.7 T
+  and 0.6 T (build/line/w/r-o-tt, r-o-ss, r-o-tt5). Cause: the law ends where the pair is fully steered; above
+  it I_u is flat (4.44 uA tt, 3.97 uA ss at VDD). Fix: a second pair I3 (vctrl against vm2 = 0.88 VDD) that is
+  off over the window and adds its current above it.
+- **First I3 cuts (Rd3 20 um, vm2 0.83 and 0.85 VDD, copies x4 out of dp and fd): the window's law moved at
+  ss 125 C.** Run: lbias alone, dc sweep (build/line/w/v1-*, d-v2-*): the upper half's G +39 % (vm2 0.83 VDD,
+  3 tail fingers) and +7 % (0.85 VDD, 2 fingers), I_u at the window's top +1.5 % at ss (0.85 VDD); I_u at tt and
+  ff within 0.3 %. Cause: a degenerated pair turns on over ~It3*Rd3 plus a weak-inversion tail (a decade per
+  ~0.15 V at ss 125 C, build/line/w/dbg-ss), so a wide pair conducts ~0.3 V below its linear range.
+  Fix: Rd3 5 um (It3*Rd3 ~30 mV) and vm2 0.88 VDD: I3 < 0.01 uA up to the window's top at every corner.
+- **Above ~0.8 VDD the vp line rails and the vn line stops near 0.89 V (ss): more reference current did not
+  speed the line.** Runs: line_reach at ss with I3 x4 into both lines: 0.772 T (build/line/w/r-v1-ss), x8:
+  0.755 T (r-c3-ss); lbias alone: vp within 0.15 V of 0 from ~1.25 V at ss and ~1.5 V at tt, vn 0.887 V at ss with dn at
+  1.53 V. The cells themselves can go faster: with ideal bias lines in place of lbias (vp = 0, vn = 1.05 / 1.4 V)
+  the same code reads 0.690 / 0.639 T at ss (r-stub1.05-ss, r-stub1.4-ss). Cause: on the vp side the replicas'
+  copy of the cells' pfet dump follower (XMyr, like the cells' mp2) runs out of VSG, so the replica loop can only
+  put vp on the rail (the cells' pfet side is then as fast as its follower lets it be); on the vn side dn can rise
+  only to ~VDD - 0.18 V (the sources into it leave saturation) and vn sits SFn's VGS (~0.64 V) below dn. Fix: I3
+  is copied x24 into dn and x40 straight into the vn line, which takes part of SFn's 600 uA (at most ~400 uA, so
+  SFn stays on) and lowers its VGS: vn 1.05 V at ss at VDD, 0.689 T (r-e4-ss).
+- **Tried and dropped: SFn as a low-VT follower (vn 0.15 V higher at the top).** Run: build/line/w/d-v7-*: the
+  window's law moved: I_u at vctrl = 0 and over the window +1.5 to 2 % at tt, +3 to 3.8 % at ss: dn 0.15 V lower
+  changes what the pfet copy XM0n (and M2) deliver into dn through their output conductance.
+- **Not done: a slope of I_u below the window (part 2 of this session's brief).** Reason, from the law: below the
+  window I_u = (I_floor + It - (s2 - s1)/Rd)/16 with s1 held by the clamp Mc at ~0.17 V; s1 can fall only to
+  ~0.1 V before tail 1 leaves saturation (then dn gets more current than dp: the pulses merged at ss, session of
+  2026-12-20), so the pair itself has no more than ~0.3 uA a unit of slope left below the window. A slope over
+  0 to 0.7 V needs a third pair whose current is constant over the window and falls below it, with the floor
+  copies reduced by the same amount, so I_u(0) ends lower than today's 1.53 uA (tt), while the 45 % pulse at
+  vctrl = 0 is already lost at tt and ss in the sign-off line bench with today's floor (line_merged = 1, commit
+  3cb28c1). The two asks pull against each other until the cells' rise/fall skew at the floor is fixed (open
+  item above).
+- **The revision tried (build/line/lbias-try.spice) changed the sign-off line bench's band figures at ss 125 C
+  towards their limits; it is not in cells/lbias.spice.** Runs: build/line/final-{tt,ss,ff}* against the
+  clean-clone sign-off run of commit 3cb28c1: ss slowest 1276.5 -> 1270.5 ps, fastest 468.1 -> 469.2 ps,
+  fast_x125 585.1 -> 586.5 ps, overlap 85.3 -> 85.0 %, spacing_sys 3.4 -> 4.3 ps (all rows still met; tt and ff
+  within 0.1 % or better). Cause: the low-VT pfet mirrors (d3's diode and its 68 fingers of copies) leak
+  ~0.1 uA into the lines at 125 C when I3 is off (+0.2 to 0.4 % on I_u over the window); code 15's +1.1 ps at
+  0.61 VDD is not explained by it. Fix: open; standard-VT copies (with M3 kept in saturation some other way)
+  or a gain taken before the low-VT stage.
+- **The revision tried settles slowly above the window: after the loop bench's search stepped vctrl to the rail
+  at ss, the delay took ~35 ns (7 edges) to settle: 0.795, 0.782, 0.755, 0.728, 0.711, 0.702, 0.696 T.** Run:
+  signoff loop at ss 125 C, start = -0.3 (build/line/loop-ss-m; start_delay_ratio 0.695 at vctrl = 1.71 V).
+  Cause (from the sizes, not yet probed): d3 carries at most ~10 uA but drives ~345 um of W 5 L 0.5 low-VT
+  gates (the x4, x24, x40 copies, ~1.5 pF), a pole of ~5 ns at full current and far slower near turn-on. Fix:
+  open; a larger I3 with a smaller copy gain (the diode's gm up, the copies' gates down), or a follower on d3.
+  The same run's loop then started from 0.695 T and did not settle: err15 5.43 % (overshoot 5.43 %), err45
+  1.99 %, min pulse 30.4 %, false lock 0 (rows lock_typical, switch_lock, loop_overshoot, switch_min_pulse missed;
+  loop_start_low met). From a start near the rail the bias lines lag the loop (and the loop gain there is a few
+  times the window's), so the start alone does not make the row.
+
+### The taps and line benches
+
+Short notes, each with what failed, its cause, the fix and the run that showed it. Runs named
+`build/cost-line/...` were made on this machine on 2026-12-21. The `exp/` runs are ngspice on a deck
+built like signoff's (the clean-clone sign-off run's header and cells.spice, so lbias as committed,
+md5 03701ff5...; seed 1 or 2 as named), one run at a time with `/usr/bin/time -v`.
+
+- **Each taps transient runs at the 25 ps largest step nearly everywhere, so its cost is its simulated
+  time.** The search transient took 1,468 accepted points for 34 ns and the spacing transient 1,662
+  for 38.5 ns (23 ps a point, 4.7 Newton iterations a point, three quarters of the time in device
+  evaluation; build/cost-line/exp/t_instr). The step cannot grow: on this line, (code 8, vmid) from the
+  operating point, the edge followed from c0 to t8 took 4709.9 ps at a 12.5 ps step, 4672.2 ps at
+  25 ps and 4612.2 ps at 50 ps (-0.8 % and -2.1 % against 12.5 ps; exp/tst), so a 50 ps step would
+  move every delay figure by more than its noise. Fix: fewer simulated ns, below.
+- **Search settings after a change in the same transient were not settled.** In the old search the
+  (code 8, vmid) setting came 2 ns after a band change and (code 8, hi) 2 ns after a vctrl step; from
+  their own operating points the same wavefronts take 8.2 and 12.0 ps longer over eight stages (tt
+  sample 1, exp/tn1 against the sign-off run), while a wavefront from the operating point and the one a
+  period later at one setting agree within 0.7 ps (sample 1) and 3 ps (sample 2) over eight stages
+  (exp/th1, th2). Fix: each search setting is its own transient from its operating point, stopped once
+  t8 has risen (`stop when`; bound two more reference edges): 34 ns of search become about 19 ns at
+  tt, and a sample costs 83.6 CPU-s at tt (3 samples, build/cost-line/v2_taps_tt) against 99 (2
+  samples, base_taps_tt) and 85.5 at ss against 94.5 and 99.4 (exp/v2_ss1, v2_ss2, old_ss1, old_ss2).
+  Each extra operating point costs 1.1 to 1.7 s (exp/top). The aim of 45 s a sample is not met.
+- **Spacing trials from the operating point lost the previous pulse (first cut, not kept).** With each
+  lock point its own transient from the operating point (37 % less CPU), tt sample 2's N = 5 stages
+  moved by up to 12.6 ps against the sign-off run and by up to 7.4 ps against the wavefront one period
+  later in the same transient (exp/th2), and spacing_err_ps read 61.97 ps against 55.91 (sign-off run)
+  and 54.22 (one period later). Cause: at N = 5 (1 ns a stage) the previous pulse's falling edge and
+  the previous rising edge in cells 5 to 9 switch while the followed edge crosses the first stages, and
+  they load the shared bias lines; a line at rest has neither. Fix: the spacing run keeps the single
+  transient, the lock points 2 T apart with the previous wavefronts ahead of them (N = 8 from the
+  operating point as before: there the two agree within 0.4 ps a stage, exp/th1).
+- **The spacing run's 3.2 ns lead leaves the bias short of settled, and the figure moves with it.**
+  With the same lock points and an 8.2 ns lead (3 T a lock point), single stages moved by up to 7.5 ps
+  and spacing_err_ps_6 from 78.13 to 74.14 ps (tt sample 1, exp/tl8); with the new search's lock points
+  (1.3 mV lower at N = 6) and the old 3.2 ns lead, spacing_err_ps_6 read 69.92 ps (build/cost-line/
+  v2_taps_tt). So a sample's spacing_err_ps carries several ps of this bench's own error; the lead is
+  left at 3.2 ns (a longer one costs a period a lock point). Open for the taps bench's owner: a lead of
+  T + 3.2 ns with the previous wavefront still ahead would cost 15 ns a sample.
+- **The line bench's cost cannot halve without changing what it measures.** 13,885 accepted points
+  over about 346 simulated ns (tuning 5,657, lock timing 1,668, verifying 6,560; 5 Newton iterations a
+  point; the measures and the detector scan about 50 s; build/cost-line/exp/li1). Each part is held by
+  its figure's definition: 32 tuning segments with enough stage samples each, the factor windows
+  (39.8 ns at N = 8 alone), the detector's duty blocks and the longest delay's settle. The lock timing
+  from operating points would save about 4 % but moves the secant's start and so every figure at the
+  verifying lock points. Fix: only the saved vectors (`save` of the nodes the measures read): 683 to
+  626 CPU-s and 1.16 to 0.95 GB at tt, 624 CPU-s at ss, every figure equal to the sign-off run's at tt
+  and ss and in the line_no_b3 fault run at ss (exp/ls_tt, exp/ls_ss, build/cost-line/fault_ss). The
+  aim of 6 minutes a corner is not met; it needs a cheaper tuning measure (the bench's owner's call).
+
+### The switchwin, restart and spe benches
+
+Runs in build/cost-sw/ with `signoff sim signoff/amrift.toml BENCH --corner C -j 1` under
+`/usr/bin/time -v`; "before" runs used the committed decks of commit 52f8809 through a copy of the
+configuration (build/cost-sw/base/amrift.toml); the spe and restart runs after 04:35 UTC used the committed
+cells through it too (build/cost-sw/base/new.toml), since cells/lbias.spice changed in the working tree.
+
+- **switchwin: the new largest step was not saved, and every transient aborted ("TSTEP is invalid, must be
+  greater than zero", build/cost-sw/sw_new_tt, first attempt).** Cause: the deck saves only the vectors its
+  measures read, and the step (node phm, read from the operating point) was not among them, so `$hms` was
+  empty. Fix: v(phm) in the save line.
+- **restart: the kit notes' 50 steps a cycle (100 ps for the 5 ns reference) moved the restart instant by up
+  to 90 ps** (8 -> 8 at the lower ends: R 2817.7 -> 2908.1 ps after t0; restart_margin 698.5 -> 669.5 ps;
+  refd edges by up to 33 ps; tt, build/cost-sw/rs_h100_tt against rs_base_tt). Cause: the line's cell
+  outputs are behavioural sources (the reference through the inverse of the line's phase), so their 60 ps
+  edges are no breakpoints: at a 100 ps step an edge falls inside one step, and with the default trtol the
+  truncation-error control does not shorten the steps through the gates it drives (2.9 times fewer time
+  points than at 25 ps). With trtol=1 at 100 ps the instants came within 16 ps of the 25 ps run, but the
+  lower-end transient took about as long as at 25 ps (build/cost-sw/rs_h100t1_tt, stopped after the lower ends).
+  At 50 ps (trtol 7) the run took 282 s against 411 s, but R moved by up to 49 ps (5 -> 8 at the upper
+  ends), restart_margin 698.5 -> 664.7 ps and stale_margin 825.6 -> 870.4 ps (build/cost-sw/rs_h50_tt): four
+  to five times the 25 ps step's own 7 to 10 ps. Not fixed: the step stays 25 ps. Cells as PWL sources with their corners as breakpoints would resolve the
+  edges at a 100 ps step, but 40 corners a period (ten sources) cost about as many steps as the 25 ps cap
+  (switchwin at 25 ps: about two extra time points a breakpoint).
+- **spe: a 100 ps largest step (the rule's, for the 5 ns reference) did not make the run cheaper** (349 s
+  CPU against 343 s at 40 ps, tt, build/cost-sw/spe_h100_tt against spe_base_tt; 338 against 358
+  simulated ns). Cause: `trtol=1` (kept: the bench's own note, the pump's charge a cycle scattered by
+  3 fC with the default) sets the steps through every edge, and the 40 ps cap rarely binds. The step stays
+  40 ps; the deck now saves only the vectors its measures read: the same figures, 643 -> 388 MiB peak
+  memory, CPU unchanged (361 s, tt, build/cost-sw/spe_new_tt).
+
+### The whole-loop benches: search, pullin, period
+
+Runs on the HEAD cells (cells/lbias.spice md5 03701ff54008cc4fa069dedf61da47c6) in a copy of the checkout
+(build/cost-loop/base, build/cost-loop/new), one ngspice thread, outside sign-off with benches/unit.sh unless
+named `signoff sim`.
+
+- **Search: a larger step is no way to a cheaper search.** The line alone, tt, 50 ns from its operating point
+  (build/cost-loop/t/raw_1_25p, raw100): at a 100 ps largest step (the kit notes' 50 steps a cycle of the
+  reference, whose cycle the taps repeat) 1,176 time points against 2,138 at 25 ps, but 59 against 62 CPU-s
+  (more Newton iterations a point) and an edge's delay 4.516 against 4.618 ns (2.2 %), so the step stays 25 ps.
+  Saving only the ten nodes the search follows changed neither the time points nor the CPU time.
+- **Search: the start trials settle on a drift.** After the first vctrl step from VDD/2 (0.18 V at tt, 0.18 V
+  at ss) the line's delay keeps moving by 0.3 to 0.5 % of T an edge for 30 ns and more (tt, code 6 at 0.716 V:
+  1.376, 1.363, 1.357, 1.353, 1.347, 1.344 T; ss, code 8 at 0.640 V: 1.305 down to 1.285 T over seven edges:
+  build/cost-loop/t/n2, n5ss), so "two edges within 0.3 %" is met by chance along that drift, the trials near the
+  0.5 % tolerance read on either side of it, and the start trials' edge count is set by the drift, not by the
+  rule that picks vctrl. A second edge taken on as far again (d2 + (d2 - d1)) as a steering point did not
+  help (16 edges against 15 at tt, 19 against 17 at ss); a single first edge over 5 % of T from the target
+  steers, and the trials go on from there. The drift is the line's (lbias's bias lines, RL-5), not the search's.
+- **Search: the start is not the loop's start.** The search's settled delay and the same line's delay in the
+  loop at cycle 0 (operating point solved with vctrl held there) differ by 0.2 to 2.5 % (clean-clone sign-off
+  run of commit 3cb28c1: loop tt +0.3 1.3025 against 1.2855 T, tt -0.3 0.7131 against 0.7036 T, period tt
+  1.0098 against 1.0075 T, pullin n = 8 long = 1 1.6376 against 1.5967 T). So the rows loop_start_low and
+  loop_start_high, which read the search's start_delay_ratio, pass a loop whose own start (start_cycle0_ratio)
+  is outside them (1.2855 against min 1.29). Not changed here (the rows are the lead's); reported.
+- **Period: each stop moves a ringing loop's trajectory.** The period deck checked the first settled cycle
+  with a stop after cycles 3, 4 and 5's reference edges (26.5, 31.5, 36.5 ns; build/cost-loop/t/pv, tt, 4
+  periods): cycles 0 to 2 read as without stops (0.7502, 1.4896, 1.847 %), cycle 3 1.3762 against 1.3694 %,
+  cycle 4 0.9006 against 1.3342 %. A stop is a breakpoint (a first-order step after it); the loop at tt still
+  rings at cycle 4 and carries the difference on. Fix: one stop only (26.5 ns), the window from cycle 1 where
+  cycles 1 and 2 are both within 0.2 %, else from cycle 4 as before; the figures of a loop that still rings
+  then move by that run-to-run amount, which is reported with them.
+- **Search: a start out of reach lands at the rail, not at the nearest trial on a flat top.** Where the code's
+  delay is flat near VDD (tt, code 6: 0.7131 T at 1.7 V, 0.7142 T at 1.8 V), the old search stepped 0.2 V at a
+  time and kept the nearest settled trial (1.7 V); the new one goes to the rail once the secant is flat and
+  keeps it (1.8 V, 0.7127 T). Same delay within 0.1 %, but the pull-in from there starts 0.1 V higher on the
+  flat stretch: pullin n = 8 long = 0 at tt pulls in about 1.5 cycles later (cycle 13 2.83 % against 0.36 %,
+  err15 0.21 % against 0.30 %; build/cost-loop/after-pullin-n8l0 against before-pullin-n8l0).
+- **Search: the band delay printed depends on the path to the code.** At ff code 4 read 1.00007 T after
+  code 8 (old successive approximation: 1.01371, 0.99973, 1.00007) and 1.00713 T after code 3 (new: 1.00931,
+  1.00713); both meet "two edges within 0.3 %", 0.7 % apart (build/cost-loop/t/nff against the clean-clone
+  sign-off run). Codes are the same; band_delay_a_ps and the period bench's start (1.0071 against 1.0001 T,
+  within its 1 %) move by that much, and the ff period run, whose loop rings on (RL-5), with them: pp_err_ps
+  66.2 against 54.8 ps (build/cost-loop/after-period-ff, before-period-ff).
+- **CPU seconds are not a steady measure on this machine while other runs share it.** The same search (tt,
+  start +0.3, 15 edges, 120.5 ns of line, identical edge by edge) took 153 CPU-s at a load of about 6 and
+  177 CPU-s at about 10 (build/cost-loop/t/n1, f_tt_p). The search's simulated time (search_ns) and its edge
+  count are the steady figures; CPU times below carry about 15 %.
+
+### The model and compare benches
+
+Runs by hand at tt_025C_1v80 in build/cost-model/ (experiments against the block decks of the run
+`signoff sim signoff/amrift.toml model --corner tt_025C_1v80 -j 1 --out build/cost-model/base_model_tt`,
+on the cells of commit 52f8809).
+
+- **Line deck at the kit notes' step for a frequency figure (100 ps max, 50 steps of the 5 ns
+  reference period): stage delays 3 to 13 % short at vmid (code 10: 536 ps against 464 ps), the
+  multiplexers' difference up to 20 ps.** Cause: with a loose largest step the step control lets the
+  starved cell's slow ramp and its fast output edge through in a few long steps (1,649 points against
+  4,541 for the same 85 ns). Fix: none taken; the line deck keeps its 20 ps step (the model's earlier
+  note: 20 ps is within 7 ps of a 10 ps step at every code). The same holds for every deck that
+  times an edge of the line (compare's whole loop runs at 25 ps, the kit notes' 200 steps of the 5 ns
+  cycle): the time step is no lever for their cost.
+- **The 16 held-node noise runs of the line cell merged into one ngspice run (alter between bias
+  points) cost more CPU than 16 runs of their own (28 to 31 s against 25 s, build/cost-model/jtest).**
+  Cause: not found (the tables were the same to 1e-19). Fix: the cell's points stay one run each; only
+  the combiner's points are merged (15.8 s against 49.5 s for 22 runs of their own, tables the same).
+- **The combiner's 22 held-node points in one ngspice run peaked at 1.42 GB (the model bench's peak
+  rose from 0.88 to 1.42 GB, build/cost-model/after_model_tt).** Cause: ngspice keeps every .noise
+  plot of the run, with a vector for each device's noise. Fix: one run for each output edge, 11
+  points each (12.1 s for both, bench python and children peak 0.79 GB, tables the same to 1e-19;
+  build/cost-model/jtest).
+- **Line deck at 25 ps (the kit notes' 200 steps of the 5 ns cycle): stage delays -0.9 to +0.2 % off
+  the 20 ps deck (code 12: 502.2 against 497.7 ps), for 18 % fewer points and no CPU saved on the
+  shared machine; pump deck's small-error run at 25 ps: slopes 14 % low (N = 8: 108.7 against
+  126.0 uA).** Cause: as above (the pump's short pulses need the fine step, the model's earlier
+  note). Fix: neither taken.
+- **Bench compare at ff_n40C_1v89: the whole loop's operating point takes 188 s of CPU (the deck of
+  the run build/cost-model/base_compare_ff with a 20 ps transient, build/cost-model/opff), 9/10 of it
+  in three homotopies that fail (dynamic gmin, true gmin, source stepping) before ngspice's
+  transient operating point succeeds; at tt and ss dynamic gmin stepping succeeds.** Cause: the loop
+  has nodes without a defined DC state at ff (design review RL-7's finding). Fix: none here (the
+  cells are not this part's; an option that skips the homotopies at every corner would change the
+  tt and ss operating points); left for the cells' owners with RL-7.
+- **Bench compare at ff: after the step has settled, e_transistors scatters by +-30 ps from cycle to
+  cycle (cycles 17 to 26: -8, 30, -8, -18, 6, -31, 3, 0, 6, 0 ps), and single stage delays by +-10
+  ps, while the time step sits at its 25 ps largest step through the line's edges (19 to 25 ps at
+  t4's crossing; the clean-clone sign-off run of commit 3cb28c1, compare at ff).** Cause: not shown (no finer-step run was made); the step is the likely one, as the model settles to 2 ps.
+  ff's match_pct (6.64 %) is cycle 22's -31 ps: a figure of the deck's numerical noise. Fix: none
+  here (a finer step costs more CPU); noted for the row model_match.
+
