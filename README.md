@@ -24,12 +24,15 @@ lands in harmonic or stuck lock, with one PFD and one pump.
 
 ## Results
 
-The clean-clone sign-off run of commit 3cb28c1 (`.ci/run` with an empty HOME, all eight cores),
-read from its run folders (`build/signoff/amrift/spec/BENCH/CORNER/`) and its table
-(`spec/table.md`). Its spec check ended in ERROR after 4,424 s: every failed item is on the
-pending list except loop_start_high at ss +0.3, which had no value because that run was killed for
-memory (below); three of the four planted faults were caught, and lockdet_no_force is pending (its clean row
-fails too). The run's last line: SIGNOFF FAIL (not signed off), after 97 min 45 s.
+The clean-clone sign-off run of commit 37b3ffd (`.ci/run` with an empty HOME, a swap file, eight
+sign-off runs at a time on eight cores), read from its run folders
+(`build/signoff/amrift/spec/BENCH/CORNER/`) and its table (`spec/table.md`). Its spec check ended
+OPEN after 5,195 s: every failed item is on the pending list. Three of the four
+planted faults were caught (logic_swreq_same_tick and logic_exits_unmasked fail logic_tests;
+line_no_b3 fails band_overlap at ss, -5.9 %); lockdet_no_force is pending, since its clean row fails
+too (the clean loop from 2.29 T settles at 2 T: pullin_beyond_2t 101.7 %). The run's last line:
+SIGNOFF OPEN (not signed off), after 111 min 42 s (589 CPU-min; another part's two ngspice runs
+shared the cores for about an hour of it).
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
@@ -37,29 +40,33 @@ fails too). The run's last line: SIGNOFF FAIL (not signed off), after 97 min 45 
 | band_fast: fastest stage (<= 590 ps) | 380.2 | 468.1 | 323.4 |
 | band_slow: slowest stage (>= 1060 ps) | 1312.0 | 1276.5 | 1245.7 |
 | band_overlap (>= 10 %) | 88.2 | 85.3 | 89.4 |
-| tap_spacing: worst of 30 samples (<= 35 ps) | **127.7** | **148.1** | not asked |
+| tap_spacing: worst of 30 samples (<= 35 ps) | **127.0** (29 of 30 miss) | **148.6** (30 of 30) | not asked |
 | static_phase_error (<= 50 ps) | 16.7 | 22.9 | 12.4 |
-| lock_typical, switch_lock: err15 from +0.3 / -0.3 (<= 2 %) | 0.30 / **start out of reach** | killed (memory) / **start out of reach** | not finished / killed (memory) |
-| switch_relock: err45 from +0.3 / -0.3 (<= 2 %) | 0.45 / (0.11) | killed / (0.006) | |
-| switch_min_pulse from +0.3 / -0.3 (>= 40 %) | 44.9 / (46.0) | killed / (45.6) | |
-| switch_false_lock (0) | 0 / (0) | killed / (0) | |
-| period_error: pp over 80 periods (<= 90 ps) | 74.2 | 9.5 | 54.8 |
+| lock_typical, switch_lock: err15 from +0.3 / -0.3 (<= 2 %) | 0.25 / **(0.52), start stopped** | 0.95 / **(3.83), start stopped** | 0.93 / 1.07 |
+| switch_relock: err45 from +0.3 / -0.3 (<= 2 %) | 0.30 / (0.22) | 0.006 / (0.006) | 0.79 / 0.16 |
+| switch_min_pulse from +0.3 / -0.3 (>= 40 %) | 44.98 / (46.04) | **39.27** / (45.27) | 43.74 / 44.04 |
+| switch_false_lock (0) | 0 / (0) | 0 / (0) | 0 / 0 |
+| period_error: pp over 80 periods (<= 90 ps) | 74.15 | 9.17 | 54.8 |
 | power at 800 MHz (<= 16 mW, tt) | 6.19 | | |
 | duty_cycle (48 to 52 %, stretch, tt) | 49.73 | | |
-| bandwidth, N = 8 / 7 / 6 / 5 (<= 20 MHz) | 8.95 / 9.01 / 9.17 / 9.28 | 5.72 / 6.09 / 6.49 / 6.81 | 15.08 / 16.37 / 16.98 / 16.98 |
+| bandwidth, N = 8 / 7 / 6 / 5 (<= 20 MHz) | 8.95 / 9.01 / 9.17 / 9.28 | 5.72 / 6.09 / 6.49 / 6.81 | 15.07 / 16.37 / 16.97 / 16.98 |
 | bandwidth_typical (9 to 11 MHz, tt) | **8.95** at N = 8 | | |
 | band_search: failed stage counts (0) | **1** | **1** | **1** |
 | relock_time (<= 200 ns) | 139.9 | 159.9 | **not settled** |
 | random_jitter (<= 10 ps, stretch 7) | 6.83 | 6.16 | 6.57 |
-| model_match (<= 20 %) | 3.17 | 5.61 | 6.64 |
+| model_match (<= 20 %) | 3.17 | 5.61 | 6.66 |
 | logic_tests: failed (0) | 0 of 24 | | |
+| flow_setup, flow_hold, flow_violations | **not built** (issue "The logic's OpenROAD flow") | | |
 
-Figures in parentheses come from a run that stopped with an error (the start = -0.3 runs at tt and ss:
-no vctrl gives 0.7 T with the band search's code, pending row lock_typical); "killed (memory)": the
-kernel's out-of-memory killer ended the run (eight whole-loop runs at ~3.1 GB each on 23 GB; the test
-command now runs six at a time). Unmet rows, with their reasons and the attempts so far, are in
-`signoff/pending`. The project's own rows (switch window, restart, loop start and overshoot, line,
-pull-in) are in the run's table.
+Figures in parentheses come from a run that stopped with an error: the start = -0.3 runs at tt and
+ss, where the search on the line alone finds no vctrl that gives 0.7 T with the band search's code
+(0.713 T at tt, 0.800 T at ss, with vctrl at VDD). The tt run went on from there, and its own cycle-0
+true delay read 0.704 T; sign-off counts every row of a stopped run as unmeasured (pending
+lock_typical). tap_spacing: 59 of the 60 samples miss, from 31.9 to 148.6 ps. Unmet rows, with their reasons and the
+attempts so far, are in `signoff/pending`. The project's own rows (switch window, restart, loop
+start and overshoot, line, pull-in) are in the run's table; of them, the pull-in rows, the lock
+detector's region order at ss, the line's floor at tt and ss and the systematic tap spacing miss
+(pending).
 
 ## Datasheet
 
@@ -112,24 +119,33 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 
 ## Bench times
 
-CPU time of one run on one core, from the runs named (`signoff sim ... -j 1` while issue 6 was
-built; the machine's 8 cores were shared by up to 11 runs, so these are upper bounds), against the
+CPU time of one run on one core (`/usr/bin/time -v signoff sim ... -j 1`, runs named; the machine's 8
+cores were shared by up to 11 runs, so these are upper bounds within about 15 %), against the
 architecture's budget:
 
 | bench | runs in CI | CPU a run | budget |
 |---|---|---|---|
-| loop | 3 corners x 2 starts | 1457 to 1531 s tt, 1275 to 1558 s ss, 2142 s ff (build/loopbench/s3, s3f) | 15 min a run at tt (RL-6; pending) |
-| pullin | 4 at tt, and the fault's run | 627 to 662 s; 855 s for the faulted copy | 8 min |
-| period | 3 corners | 738 to 774 s tt | 8 min |
-| switchwin | 3 corners | 814 / 786 / 848 s (tt / ss / ff) | none set |
-| restart | 3 corners | 468 / 503 / 574 s (build/restart/f-*) | 7 min |
-| line | 3 corners, and the fault's 3 | 583 / 575 / 849 s (build/linebench/l4-tt, final-line-ss, final-line-ff) | 10 min |
-| taps | 30 samples at tt and 30 at ss | 99 s a sample at tt (2981 s for 30, build/linebench/final-taps-tt) | 90 s a sample |
-| spe | 3 corners | 267 / 271 / 388 s (build/spe/final_*) | 5 min |
-| model | 3 corners | 9.4 / 9.5 / 18.6 min, jitter 5.1 to 6.8 of it (build/model/F_*) | 10 min |
-| compare | 3 corners | 16.0 / 13.2 / 26.7 min (build/model/F_cmp_*) | 18 min |
+| loop | 3 corners x 2 starts | 1457 to 1531 s tt, 1275 to 1558 s ss, 2142 s ff (build/loopbench/s3, s3f), of which the search on the line alone 224 s at tt before this session's cut to 15 edges (~150 to 180 s, build/cost-loop/t) | 15 min a run at tt (RL-6; pending) |
+| pullin | 5 at tt, and the fault's run | 586 s (N = 8, long = 0, build/cost-loop/after-pullin-n8l0; 691 s before) | 8 min |
+| period | 3 corners | 716 s tt, 1213 s ff (build/cost-loop/before-period-*), 779 s ss | 8 min |
+| switchwin | 3 corners | 444 / 460 / 533 s (tt / ss / ff, build/cost-sw/sw_new_*; 970 and 1066 s at tt and ff at the old 10 ps step) | none set |
+| restart | 3 corners | 409 s tt, 425 s ff (build/cost-sw/rs_new_*) | 7 min |
+| line | 3 corners, and the fault's 3 | 618 s tt, 624 s ss (build/cost-line/new_line_tt, exp/ls_ss; 679 and 675 s before) | 10 min |
+| taps | 30 samples at tt and 30 at ss | 84 to 88 s a sample at tt, 81 to 86 at ss (build/cost-line/final_taps_tt, v2_taps_ss; 99 s before) | 90 s a sample |
+| spe | 3 corners | 343 s tt (build/cost-sw/spe_base_tt) | 5 min |
+| model | 3 corners | 8.7 to 9.8 min tt, 10.4 ff (build/cost-model/after*_model_*; 10.8 and 12.6 before) | 10 min |
+| compare | 3 corners | 14.2 min tt, 25.0 ff (build/cost-model/after_compare_*), of which the whole-loop deck 11.7 and 21.2 | 18 min |
 | logic | once | about 22 s | none set |
 
-CI: the clean-clone sign-off run of commit 3cb28c1, eight runs at a time, spent 74 minutes on its spec
-check and then checked the faults (97 min 45 s in all, 576 CPU-min; its whole-loop runs ran the machine out of memory; the test command now runs six at a time, which is
-expected to take about 100 to 110 minutes, over the 75 asked: pending rl6-bench-time).
+Memory: a whole-loop run (loop, pullin, period) holds ~3.1 GB and compare's deck ~2.1 GB, the kit's
+transistors being subcircuits whose 48 binned model cards are copied for every instance (~1 MB a
+device); while it simulates, a whole-loop run touches ~0.7 GB of that (the kernel's referenced pages
+over 30 s, build/lead). `.ci/run` therefore adds a 16 GB swap file where it can (root, none on yet),
+and the test command runs as many sign-off runs at a time as there are cores and memory with swap
+holds at 3.6 GB a run (`tools/jobs.sh`: 8 on this machine with the swap file, 6 without).
+
+CI: that clean-clone run took 111 min 42 s: the spec check 86.6 min (the six whole-loop runs 29 to
+49 min each from minute 18; period and compare at ff 28 min), then the planted faults 24.4 min
+(signoff gives each of the four faults an equal share of the eight runs, so the line fault's three
+corners run two and then one). An estimated ten minutes of it were the other part's runs; the 75 minutes
+asked is not met (pending rl6-bench-time).

@@ -1124,6 +1124,43 @@ their helpers wrote them (runs under `build/<part>/` on this machine, one ngspic
   loop_start_low met). From a start near the rail the bias lines lag the loop (and the loop gain there is a few
   times the window's), so the start alone does not make the row.
 
+
+### lbias above the window, second attempt (settling; not taken into the product: doc/attempts/lbias-i3-rev2.patch)
+
+- **The first I3 revision (build/line/lbias-try.spice) settled in tens of ns after vctrl steps above the window,
+  and turned off on a ~100 ns tail.** Runs: the loop bench at tt, start = -0.3 (build/lead/rev-loop-tt_025C_1v80:
+  at vctrl 1.8 V the delay went 0.701, 0.707, 0.667, 0.588, ..., 0.523 T over ~35 ns; back at 1.418 V it rose
+  0.534, 0.560, ..., 0.632 T over 90 ns against 0.716 T before, and the search stopped); benches/unit/line_settle.sp
+  at tt, code 6, 0.9 -> 1.45 V (build/line/s2/st-try-tt-up): the delay stayed at 0.719 T for 60 ns where the dc
+  law (I_u 5.76 uA at 1.45 V, against 4.1 without I3) gives ~0.62 T (the 8x-current cut c1 read 0.624 T in the
+  same run). Cause: d3 was a plain diode mirror at <= 10 uA driving ~1.5 pF of copy gates; a diode turns on
+  and off on its own current, and near zero current its gm goes with it: turning off, the copies' current falls
+  only as C*n*VT/t. Fix: 8x the pair's current (tails 16 fingers, Rd3 eight 5 um pieces in parallel) with 1/8
+  of the copy gain (x3 into dn, x5 into vn), copies of W 2.5 instead of 5 um fingers (~0.8 pF on up to 80 uA),
+  and an active turn-off: d4 (the vm2 side's diode) is copied back into d3, so d3's diode carries I3 - I4 and
+  the surplus I4 pulls d3 to VDD below vm2 (vm2 0.85 VDD now: I3 is nil up to vctrl ~ vm2). Lbias alone with
+  ideal line caps, 1.8 -> 1.42 V at tt (build/line/s2/stp-c5d): d3 back at VDD - 0.05 V (copies off) ~10 ns after
+  the step; 0.9 -> 1.8 V (stp-c5u): d3 within 10 mV of its final value in 5 ns.
+- **A copy of I3 out of dp (x1, through the nfet diode n3) held vp low for ~100 ns after vctrl left the top.**
+  Run: build/line/s2/stp-c3 (lbias alone, 1.8 -> 1.42 V, tt): vp 0.11 V at 20 ns, 0.21 at 50, 0.29 at 109 ns
+  against 0.30 V settled; the whole line (benches/unit/line_settle.sp, st-c3-tt-d142): the delay 7.8 % short
+  on the edge launched 13 ns after the step and still 3.2 % short at 58 ns. Cause: n3 turned off on its own diode's falling
+  current (the same tail as d3's, one stage on). Fix: no copy out of dp (the reach follows vn; at the top the vp
+  line sits where the committed lbias puts it, 0.29 V tt at VDD).
+- **Left: a ~30 ns tail on nb after a large vctrl step down from the top.** Run: build/line/s2/stp-c5e (lbias
+  alone, 1.8 -> 1.42 V, tt): nb is kicked 7 mV down by the step (as in the committed lbias, stp-come) but comes
+  back in ~50 ns instead of ~10 ns, and icp (k I_u) reads -2.9 % 10 ns after the step, -1.1 % at 40 ns,
+  -0.14 % at 99 ns against 29.01 uA (the committed lbias: within 0.2 % from 10 ns). Cause: not found (I3's 32 tail fingers on nb,
+  or the charge the 64 copy fingers' gate-drain overlap put on dn and vn when d3 swings 0.6 V; not separated).
+  Fix: open.
+- **The loop bench's start search at tt still stopped with this revision (build/line/loop-tt-m2).** After its trial
+  at the rail (0.5135 T) the next trial, 1.44 V, read 0.595 T on its first edge (settled there: ~0.716 T) and the
+  search's one-edge rule (over 3 % of T from the target decides the side) took it as below the target, so the
+  bracket closed at 1.4397 V, 0.716 T (the search's 1 % and loop_start_low's 0.71 T both missed). Cause: the bias
+  is not back within one edge after a step down from the rail (d3 off in ~5 ns, the nb tail above). Fix: open;
+  either an lbias that settles within an edge (more current or less gate on d3; the nb kick) or a search that takes
+  two edges on the first trial after a rail trial (benches/lib/search.ctl, not this part's file).
+
 ### The taps and line benches
 
 Short notes, each with what failed, its cause, the fix and the run that showed it. Runs named
