@@ -49,37 +49,37 @@ are covered only by block benches (bias, refrx, wincmp; the line's slow end in
 
 ## Characteristics
 
-Schematic figures at the three corners. Runs: L = line bench and T = taps bench of the stopped
-clean-clone sign-off run of commit 41e3f09 (the same cells as now); S = `build/spe/final_*`;
-C = the clean-clone sign-off run of commit 3cb28c1 (loop, period); P = `build/loopbench/s3f` and `s3` (loop, pullin); M = `build/model/F_*` and `F_cmp_*`. The
-README's results give the sign-off run's own table.
+Schematic figures at the three corners, from the clean-clone sign-off run of commit 37b3ffd (its run
+folders `build/signoff/amrift/spec/BENCH/CORNER/` and its table; the README's results give the same
+run). Figures in parentheses come from a run that stopped with an error (the start = -0.3 runs at tt
+and ss, whose start is out of the line's reach: pending lock_typical).
 
-| row | limit | tt | ss | ff | run | status |
-|---|---|---|---|---|---|---|
-| factors_lock: factors missed | 0 | 1 (factor 3: 2.26 %) | 0 | 1 (factor 3.5: 2.07 %) | L | unmet |
-| band_fast: fastest stage (ps) | <= 590 | 380 | 468 | 323 | L | met |
-| band_slow: slowest stage (ps) | >= 1060 | 1312 | 1277 | 1246 | L | met |
-| band_overlap (%) | >= 10 | 88.2 | 85.3 | 89.4 | L | met |
-| tap_spacing, worst of 30 samples (ps) | <= 35 | 127.7 | 148.1 | (not asked) | T | unmet |
-| static_phase_error (ps) | <= 50 | 16.7 | 22.9 | 12.4 | S | met |
-| lock_typical, switch_lock: err15 from +0.3 (%) | <= 2 | 0.30 | 1.03 | 0.99 | C, P | from -0.3 the start is out of reach at tt and ss |
-| switch_relock: err45 from +0.3 (%) | <= 2 | 0.45 | 0.004 | 0.49 | C, P | as above |
-| switch_min_pulse (%) | >= 40 | 44.9 | 38.56 | 43.2 (38.3 from -0.3) | C, P | unmet at ss, ff |
-| switch_false_lock | 0 | 0 | 0 | 0 | P | met where run |
-| period_error: pp over 80 periods (ps) | <= 90 | 74.2 | 9.5 | 54.8 | C | met |
-| power at 800 MHz into 100 fF (mW) | <= 16 (tt) | 6.19 | | | C | met |
-| duty_cycle (%, stretch) | 48 to 52 (tt) | 49.73 | | | C | met |
-| bandwidth, N = 8 / 7 / 6 / 5 (MHz) | <= 20 | 8.95 / 9.01 / 9.17 / 9.28 | 5.72 / 6.09 / 6.49 / 6.81 | 15.08 / 16.37 / 16.98 / 16.98 | M | met |
-| bandwidth_typical (MHz) | 9 to 11 (tt) | 8.95 at N = 8 | | | M | unmet by 0.05 |
-| band_search: failed stage counts | 0 | 1 | 1 | 1 | M | unmet (N = 5) |
-| relock_time, worst of 56 (ns) | <= 200 | 139.9 | 159.9 | unsettled | M | unmet at ff |
-| random_jitter, 800 MHz (ps rms) | <= 10 (stretch 7) | 6.83 | 6.16 | 6.57 | M | met |
-| model_match (%) | <= 20 | 3.17 | 5.61 | 6.64 | M | met |
-| logic_tests: failed | 0 | 0 of 24 | | | logic bench | met |
-| flow_setup, flow_hold, flow_violations | | | | | | not built |
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| factors_lock: factors missed | 0 | 1 | 0 | 1 | unmet |
+| band_fast: fastest stage (ps) | <= 590 | 380 | 468 | 323 | met |
+| band_slow: slowest stage (ps) | >= 1060 | 1312 | 1277 | 1246 | met |
+| band_overlap (%) | >= 10 | 88.2 | 85.3 | 89.4 | met |
+| tap_spacing, worst of 30 samples (ps) | <= 35 | 127.0 | 148.6 | (not asked) | unmet |
+| static_phase_error (ps) | <= 50 | 16.7 | 22.9 | 12.4 | met |
+| lock_typical, switch_lock: err15 from +0.3 / -0.3 (%) | <= 2 | 0.25 / (0.52) | 0.95 / (3.83) | 0.93 / 1.07 | the -0.3 start out of reach at tt and ss |
+| switch_relock: err45 from +0.3 / -0.3 (%) | <= 2 | 0.30 / (0.22) | 0.006 / (0.006) | 0.79 / 0.16 | as above |
+| switch_min_pulse from +0.3 / -0.3 (%) | >= 40 | 44.98 / (46.04) | 39.27 / (45.27) | 43.74 / 44.04 | unmet at ss |
+| switch_false_lock | 0 | 0 / (0) | 0 / (0) | 0 / 0 | met where measured |
+| period_error: pp over 80 periods (ps) | <= 90 | 74.15 | 9.17 | 54.8 | met |
+| power at 800 MHz into 100 fF (mW) | <= 16 (tt) | 6.19 | | | met |
+| duty_cycle (%, stretch) | 48 to 52 (tt) | 49.73 | | | met |
+| bandwidth, N = 8 / 7 / 6 / 5 (MHz) | <= 20 | 8.95 / 9.01 / 9.17 / 9.28 | 5.72 / 6.09 / 6.49 / 6.81 | 15.07 / 16.37 / 16.97 / 16.98 | met |
+| bandwidth_typical (MHz) | 9 to 11 (tt) | 8.95 at N = 8 | | | unmet by 0.05 |
+| band_search: failed stage counts | 0 | 1 | 1 | 1 | unmet (N = 5) |
+| relock_time, worst of 56 (ns) | <= 200 | 139.9 | 159.9 | unsettled | unmet at ff |
+| random_jitter, 800 MHz (ps rms) | <= 10 (stretch 7) | 6.83 | 6.16 | 6.57 | met |
+| model_match (%) | <= 20 | 3.17 | 5.61 | 6.66 | met |
+| logic_tests: failed | 0 | 0 of 24 | | | met |
+| flow_setup, flow_hold, flow_violations | | | | | not built |
 
 Block figures (schematic): line power 4.70 mW at tt (lbias's followers; `benches/unit/line_bias.sp`),
-whole IP 6.19 mW at factor 4 (period bench, run C); loop-gain beta 0.271 to 0.276 at tt over N
+whole IP 6.19 mW at factor 4 (period bench, the sign-off run above); loop-gain beta 0.271 to 0.276 at tt over N
 (`benches/unit/line_gain.sp`); restart margins of the retime 499 ps or more (bench restart).
 
 ## Tuning curves
