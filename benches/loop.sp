@@ -7,7 +7,8 @@ Amrift loop bench: the whole transistor loop, started at (1 + start)*T, factor s
 *    the loop holds it (benches/lib/searchnet.inc, lineload.spice) on the run's own models and cells; the deck
 *    sources it, and benches/lib/search.ctl runs in one transient on it the band search for N = na and N = nb
 *    at vctrl = VDD/2 and the start trials: vctrl for an N = na delay of (1 + start)*T with the na code, within
-*    1 % of T (else the run fails). The second circuit is then removed.
+*    1 % of T (else the run fails); a start beyond the na code's reach at a rail is sought on the code that
+*    reaches it (start_code), and the loop runs on that code. The second circuit is then removed.
 * 2. The run (benches/lib/loopnet.inc): the codes and the start vctrl are altered into its sources
 *    (benches/lib/setcodes.ctl); one operating point of the whole loop, one transient. Factor (mask ea, N = na,
 *    code ca) applied on cycle 0 (edge 2) with vctrl held, released 0.5 ns later; the factor (mask eb, N = nb,
@@ -27,7 +28,7 @@ Amrift loop bench: the whole transistor loop, started at (1 + start)*T, factor s
 * shortest begins, after that tap-N edge) and switch_half_pct_K (the first ten half-periods); false_lock (1 where, over
 * cycles 35 to 45, vctrl moves under 5 mV while the true error of any of those cycles exceeds 2 %); dn_late (1
 * if the PFD's dn is set between T/2 + 150 ps after the switch and the first t4 capture, where N rises; DR-1);
-* the search's figures (band_code_a/b, band_delay_a/b_ps, start_delay_ratio, start_vctrl_v, search_edges, search_ns);
+* the search's figures (band_code_a/b, band_delay_a/b_ps, start_code, start_delay_ratio, start_vctrl_v, search_edges, search_ns);
 * start_cycle0_ratio (cycle 0's true delay over T, the start in the loop itself); run time (search_cpu_s,
 * run_cpu_s and _wall_s, the whole bench). lock.txt: vctrl against time (model/plot_lock.py); switch.txt: the
 * output, taps and retime outputs (run folder only).
@@ -62,6 +63,7 @@ set sr_target = "$&x"
 set sr_T = "$&T"
 set sr_vdd = "$&cs_vdd"
 set sr_tmax = 25p
+set sr_cstep = 1
 set sr_tol = 0.005
 .include $ROOT/benches/lib/search.ctl
 remcirc

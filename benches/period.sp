@@ -43,6 +43,7 @@ set sr_target = "$&T"
 set sr_T = "$&T"
 set sr_vdd = "$&cs_vdd"
 set sr_tmax = 25p
+set sr_cstep = 0
 set sr_tol = 0.01
 .include $ROOT/benches/lib/search.ctl
 remcirc

@@ -5,14 +5,17 @@ Amrift pull-in bench: the whole transistor loop, no switch, 15 cycles from the l
 *             shortest delay, vctrl within 0.15 V of VDD);
 *   long = 1: the longest delay the line reaches with the start's code (vctrl at its lowest, 0 V, with the code
 *             the band search found), capped at 1.9 T;
-*   long = 2: 2.3 T on the slowest code, 0. Under 2 T a PFD restarted on refd (RL-3) pairs fb edge k with refd
+*   long = 2: 2.2 T on code 1, the slowest code that locks at N = 8 (code 0's shortest delay there is 1.026 T
+*             at tt, so a loop on it never comes within 2 % of T; code 1 reaches 2.28 T at vctrl = 0 and locks
+*             at ~1.25 V: the model's line tables and the search at VDD/2). Under 2 T a PFD restarted on refd (RL-3) pairs fb edge k with refd
 *             k + 1 and pulls in by itself; beyond 2 T it pairs fb edge k with refd k + 2, and only the lock
 *             detector's upper force keeps the loop from settling at 2 T (a harmonic lock).
 * at = {n = [8, 5], long = [0, 1]} gives the four runs of the row; long = 2 at n = 8 is the fault's case.
 * 1. Search, on the line alone (a second circuit, benches/lib/mksearch.sh and search.ctl): the band search for
-*    N = n at vctrl = VDD/2, then the start: long = 0, vctrl for a delay of 0.6 T within 1 % of T; long = 1, the
+*    N = n at vctrl = VDD/2, then the start: long = 0, vctrl for a delay of 0.6 T within 1 % of T (on a faster
+*    code than the band code where that one does not reach it, benches/lib/search.ctl); long = 1, the
 *    delay at vctrl = 0, or, if that is over 1.9 T (or the line stops there), vctrl for 1.9 T within 1 % of T;
-*    long = 2, vctrl for 2.3 T on code 0 within 1 % of T. Else the run fails.
+*    long = 2, vctrl for 2.2 T on code 1 within 1 % of T. Else the run fails.
 * 2. The run (benches/lib/loopnet.inc): factor n/2 (N = n, every tap) applied on cycle 0 with vctrl held at the
 *    start, released 0.5 ns later; no switch. The transient stops 1.5 T after cycle 15's reference edge; if
 *    cycle 15's edge has reached fb by then (followed through the line: a line that has pulled in), the run ends
@@ -49,7 +52,7 @@ if cs_long gt 0.5
   set sr_mode = 1
 end
 if cs_long gt 1.5
-  let target = 2.3*T
+  let target = 2.2*T
   set sr_mode = 2
 end
 set sr_na = "$&cs_n"
@@ -58,6 +61,8 @@ set sr_target = "$&target"
 set sr_T = "$&T"
 set sr_vdd = "$&cs_vdd"
 set sr_tmax = 25p
+set sr_cstep = 1
+set sr_code2 = 1
 set sr_tol = 0.01
 .include $ROOT/benches/lib/search.ctl
 remcirc

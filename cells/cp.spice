@@ -6,9 +6,10 @@
 * when a switch closes, and up and dn stay matched (within 1.5 % at tt, 5 % at ss, over 0.7 to 1.1 V).
 * Main current I_cp = 7·k_N·I_icp: 25 fingers, plus three half-finger legs steered in by sel
 * (thermometer: s8 1.5, s7 1, s6 0.5, s5 0): k_N = 26.5, 26, 25.5, 25 / 28 = 0.946, 0.929, 0.911,
-* 0.893 (RL-4: with lbias's k = 6.57 these put beta within 1 % of 0.27 for every N at tt,
-* benches/unit/line.sp; the line's own gain rises 5 % from N = 8 to N = 5). Boost: I_cp/2 more (at s8) straight to vctrl while rup (rdnb) and its
-* delayed copy (275 ps at tt) both say the pulse is on. weak: the 18 strong fingers and the k_N legs
+* 0.893 (RL-4: with lbias's seven icp leg units, k = 6.8 at the cells' x, the model's beta is 0.263 to
+* 0.272 for N = 8 to 5 at tt, build/bw/cm-tt; the line's own gain rises 5 % from N = 8 to N = 5). Boost: I_cp/2 more (at s8) straight to vctrl while rup (rdnb) and its
+* delayed copy (275 ps at tt) both say the pulse is on, and not after up or dn has lasted ~5 ns (a
+* held force of the lock detector: full I_cp, boost only in its first ~5 ns). weak: the 18 strong fingers and the k_N legs
 * go to vrep, only the 7 core fingers pump (I_cp/4), no boost. rst: every finger off at its supply
 * switch; the amplifier follows vmid and drives vctrl through a switch.
 * The diodes carry always-on copies of the fingers' supply switches, so their drop (~20 mV) cancels in
@@ -19,7 +20,7 @@
 * s5 needs no device (the 25-finger base); the port is kept for the architecture's interface.
 .subckt cp rup rupb rdn rdnb weak icp ibc rst vmid s5 s6 s7 s8 vctrl vdd vss
 * ---------------- bias: mirrors from icp ----------------
-* diode on icp, 4 fingers: I_icp = 10 to 30 uA (lbias k = 6.57: floor to top of the window) gives 2.5 to 7.5 uA a finger.
+* diode on icp, 4 fingers: I_icp = 10 to 30 uA (lbias k = 6.8: floor to top of the window) gives 2.5 to 7.5 uA a finger.
 * Its drain reaches icp through XMpdr, a replica of the steering pfet at the same current density
 * (W 12 x 4/28, gate at 0): the diode's drain then sits where the bank's node ps sits (~1.25 V), so
 * the diode and the bank fingers see the same VSD. Without it the diode had 0.7 V more VSD and the
@@ -183,13 +184,13 @@ XMu5 ud3 ud2 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
 XMu6 ud3 ud2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1
 XMu7 rupd ud3 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
 XMu8 rupd ud3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1
-* pbst = NAND3(rup, rupd, act): low (boost on) while the up pulse has lasted over the delay
+* pbst = NAND3(rup, rupd, bon): low (boost on) while the up pulse has lasted over the delay
 XMu9 pbst rup vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMu10 pbst rupd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
-XMu11 pbst act vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMu11 pbst bon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMu12 pbst rup pb1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26
 XMu13 pb1 rupd pb2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26
-XMu14 pb2 act vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26
+XMu14 pb2 bon vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26
 XMd1 dd1 rdnb vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
 XMd2 dd1 rdnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1
 XMd3 dd2 dd1 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
@@ -198,11 +199,48 @@ XMd5 dd3 dd2 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
 XMd6 dd3 dd2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1
 XMd7 rdnbd dd3 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.42
 XMd8 rdnbd dd3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1
-* nbst = NOR3(rdnb, rdnbd, actb): high (boost on) while the dn pulse has lasted over the delay
+* nbst = NOR3(rdnb, rdnbd, bonb): high (boost on) while the dn pulse has lasted over the delay
 XMd9 nbst rdnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMd10 nbst rdnbd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-XMd11 nbst actb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMd11 nbst bonb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMd12 nb1 rdnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
 XMd13 nb2 rdnbd nb1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
-XMd14 nbst actb nb2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
+XMd14 nbst bonb nb2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
+* ---------------- boost limit: no boost once up or dn has lasted about 1 period ----------------
+* A PFD pulse lasts under a period; the lock detector's own upper or lower force holds up or dn for
+* periods. Boosted, a held force moves vctrl ~0.44 V a period at vmid (1.5 I_cp x T / 3 pF), and the
+* loop model at ff (edges_in_a, a 7 -> 6 change from lock points 30 mV inside opposite window
+* edges) cycled between upper and lower on it; without boost after the first ~5 ns it settles, and a
+* pull-in from vctrl = 0 at tt still meets cycle 15. Timer: tc charges from a copy of ibc (10 uA)
+* while up or dn is on and is cleared as soon as neither is; tcd rises when tc passes the inverter's
+* threshold (~0.85 V): 58 fF x 0.85 V / 10 uA ~ 5 ns; measured 5.5 ns (up) and 5.7 ns (dn) at tt, 4.7
+* and 4.8 ns at ff (benches/unit/pump.sp force_boost_ns). A held dn sags to 139 uA after 10 ns (167 uA
+* held briefly, tt; 138 uA at ff; a held up stays at 167 uA): the idle source current then flows into vrep, which the replica
+* amplifier (40 uA tail) cannot hold; cause in the sink not traced.
+* on = NAND(rupb, rdnb): high while up or dn is on; onb = not on (minimum)
+XMt1 on rupb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMt2 on rdnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMt3 on rupb onm vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
+XMt4 onm rdnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
+XMt5 onb on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMt6 onb on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+* the timer's current: XMbd's copy (W 5 L 1, 10 uA), switched onto tc by onb (minimum pfet); the
+* reset nfet W 2 clears 58 fF from 1.8 V in ~0.4 ns
+XMt7 tx ibc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5
+XMt8 tc onb tx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMt9 tc onb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2
+* 54 fF MIM (2 fF/um2 x 27 um2) plus ~4 fF of gates and drains
+XCt tc vss sky130_fd_pr__cap_mim_m3_1 W=5.2 L=5.2
+* tcd = tc through two minimum inverters
+XMt10 tci tc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMt11 tci tc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMt12 tcd tci vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMt13 tcd tci vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+* bon = NOR(actb, tcd) = act AND NOT tcd (boost allowed), bonb = not bon; minimum nfets, pfets 2x
+XMt14 bon actb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMt15 bon tcd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMt16 bx actb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XMt17 bon tcd bx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XMt18 bonb bon vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMt19 bonb bon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 .ends cp

@@ -16,7 +16,7 @@
 * SFp (gate dp) drives the vp line (~1.2 pF); XCqp sets the damping.
 * No level shift (a diode lift between dn and SFn's gate added a pole and rang), no OTA (the OTA-driven lines of
 * the previous revision oscillated, doc/failures.d/line.md).
-* icp: nfet legs on vn (with their switch fingers) sink k*I_u (k = 6.57) from the pump's icp diode.
+* icp: nfet legs on vn (with their switch fingers) sink k*I_u (seven leg units, k = 6.8 at the cells' x) from the pump's icp diode.
 * Power (tt): ~1.1 mA, of which the followers carry 600 + 400 uA: that is what settles vn and vp within
 * ~0.3*T of a vctrl step (RL-5; half that current settles in ~3 ns), over the architecture's 2.5 mW for the line.
 * Ports: vctrl (gates only, no DC current), ibl (10 uA sink from bias), vn, vp, icp, vdd, vss.
@@ -94,11 +94,16 @@ XMlp vp nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=160 nf=160
 * XCqp: as XCqn, on dp (~1.2 V)
 XCqp vss dp vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=6
 * ---------------- icp: nfet legs on vn sink k*I_u from the pump ----------------
-* k = 6.57: six fingers W 0.92 L 2.01 (each 0.92/0.84 = 1.095 leg units: the same L and VGS as the units, so
-* the ratio holds over corners) with their switch fingers W 0.55 L 0.15. Set for RL-4: beta = 0.27 at tt
-* for every N with cp's k_N (benches/unit/line.sp: beta 0.437 at k = 10 and k_N = 1 for N = 8; doc/failures.d/line-status.md)
-XMis ni vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.3 nf=6
-XMi icp vn ni vss sky130_fd_pr__nfet_01v8 L=2.01 W=5.52 nf=6
+* Seven unit fingers W 0.84 L 2.01, each with its switch finger W 0.5 L 0.15: the cells' leg unit, so the
+* ratio is a finger count: k = icp / I_u = 7.00 tt, 6.98 ss, 7.03 ff with equal drain voltages, 6.80 tt, 6.81 ss,
+* 6.81 ff with I_u at the cells' x = 1.1 V (icp's drain sits at the pump diode's ~0.6 V); I_u from a copy of the
+* 16-unit replica above (benches/unit/icp_ratio.sp: lbias on a DC deck, icp into a copy of cp's icp diode; build/bw/ratio/icpr-*).
+* Set for RL-4 and bandwidth_typical: icp 1.072 times the six W 0.92 fingers before (1.060 ss, 1.070 ff); the
+* model bench's beta at tt 0.263, 0.265, 0.269, 0.272 for N = 8, 7, 6, 5: 9.73 to 10.10 MHz, the middle of
+* the architecture's 9.4 to 10.6 (16.4 to 18.5 MHz at ff; build/bw/cm-tt, cm-ff); the loop-gain block bench
+* (benches/unit/line_gain.sp) 0.275, 0.281, 0.285, 0.288, inside RL-4's 0.27 +- 8 % (build/bw/lg-new-87, -65)
+XMis ni vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=7
+XMi icp vn ni vss sky130_fd_pr__nfet_01v8 L=2.01 W=5.88 nf=7
 * No .nodeset: with the hints of the previous revision (and with hints updated to this one) the whole line's
 * operating point at ss -40 C fell to a transient op that had not finished after 5 min; without them gmin
 * stepping converges at every corner (build/line/S-ssm40h).

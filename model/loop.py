@@ -22,14 +22,17 @@ step, a switch, a pull-in from far away) is still timed right:
 - The PFD is the tristate detector on refd and fb edges: the first edge of a pair starts a pulse, the
   other ends it, and the pair's charge Q(e) (e = t_fb - t_refd) goes into vctrl when it ends. With
   d near T this is e[k] = t_fb[k] - t_ref[k] of the equations; with d near 2 T it pairs refd with the
-  edge launched two periods before, as the transistors do (a harmonic lock shows as one). Its flops
-  go on while a force drives the pump (pfd.spice: upper and lower act after the flops), so the
-  pairing that the last forced periods left is the one it resumes with.
+  edge launched two periods before, as the transistors do (a harmonic lock shows as one). A force
+  holds its flops cleared (pfd.spice), and a force that spans refd's fall keeps them so until the
+  first refd fall after the force's end, delayed by the pfd's hold (T_HOLD): the PFD then restarts
+  cleared at that fixed phase and pairs by the first edge after it.
 - The lock detector: taps 2 (delayed), 4, 6 (N = 8, 7) or 2, 3, 4 (N = 6, 5) sample refd; each flop
   takes refd's level at its tap edge plus its measured sampling offset; lower = A.B.C, active = A.!C,
   upper otherwise (second design review, case 1: regions decoded from sampled taps). upper or lower
-  forces the pump up or down at its weak current (I_cp/4, measured) for as long as it lasts, and the
-  PFD's own pulses do not reach the pump meanwhile.
+  forces the pump up or down at its full current (the pump's weak input follows swdet's force only,
+  cells/amrift.spice), with boost for the first T_BOOST of the force (the measured Q(e)'s slope at its
+  large ends) and without it after (cp.spice's boost limit), for as long as it lasts; the PFD's own
+  pulses do not reach the pump meanwhile.
 - A switch (Switch sequence): at the applying reference edge t0 band and sel move; if N changed,
   swdet forces up (N rose) or down (N fell) at the weak current from t0 until the reference falls,
   and presets the lock detector's flops to the active pattern. blank (retime.spice) holds the PFD
@@ -63,6 +66,14 @@ RESTART = {"tt": {"t4": 0.55e-9, "fall": 0.82e-9, "enf": 0.3e-9},
 T_FORCE_ON = 0.5e-9          # t0 to swdet's force (sel moves ~0.3 ns after t0, swdet sets ~0.24 ns later)
 T_FORCE_OFF = 0.1e-9         # the reference fall to the force's end (swdet clears 97 ps after it)
 T_RESET = 0.15e-9            # the PFD's reset pulse (pfd.spice: 148 ps tt): a pair's charge lands then
+# refd's fall to the PFD's restart after a force that spanned it (pfd.spice's hold, benches/unit/pfd.sp
+# hold_release_ps: 316 ps tt, 414 ss, 254 ff)
+T_HOLD = {"tt": 0.316e-9, "ss": 0.414e-9, "ff": 0.254e-9}
+# a held up or dn loses the pump's boost after this long (cp.spice's boost limit, benches/unit/pump.sp
+# force_boost_ns: 5.5 (up) and 5.7 ns (dn) at tt, 4.7 and 4.8 ns at ff; ss not measured yet, tt's scaled
+# by the boost delay's ss/tt, 370/275); BOOST: the boosted over the plain current (cp.spice: +49 to +50 % at tt)
+T_BOOST = {"tt": 5.6e-9, "ss": 7.5e-9, "ff": 4.7e-9}
+BOOST = 1.5
 TAU_RST = 30e-9              # rst's precharge of vctrl to vmid (cp.spice: 0 V to vmid - 10 mV in 138 ns)
 
 
@@ -218,6 +229,10 @@ class Pump:
         """The weak force current into vctrl (A): up > 0, down < 0."""
         return (self.i_upw if up else -self.i_dnw) * self.scale(v)
 
+    def full(self, v, up, n):
+        """The full force current (a held up or dn with boost: Q(e)'s slope at its large ends, A)."""
+        return (self.s_hi if up else -self.s_lo) * self.scale(v) * self.slope[n] / self.slope[8]
+
 
 class Window:
     """The window comparator: lo, mid, hi with their measured rising and falling thresholds."""
@@ -262,6 +277,11 @@ class Loop:
     def __init__(self, line, pump, lockdet, window, code=8, n=8, vctrl=0.9, t0=0.0, corner="tt"):
         self.line, self.pump, self.ld, self.win = line, pump, lockdet, window
         self.rs = RESTART[str(corner)[:2]] if str(corner)[:2] in RESTART else RESTART["tt"]
+        self.t_hold = T_HOLD.get(str(corner)[:2], T_HOLD["tt"])
+        self.t_boost = T_BOOST.get(str(corner)[:2], T_BOOST["tt"])
+        self.hq = False                 # the pfd's force hold (set by a force at a delayed refd fall)
+        self.force_since = t0           # the present force's start
+        self.f_prev = 0
         self.code, self.n = code, n
         self.v = vctrl                  # vctrl now
         self.v_base = vctrl             # V_eff's settled part
@@ -335,35 +355,65 @@ class Loop:
         return self.region()
 
     def book_force(self, t):
-        """Book the force's charge from force_t to t."""
+        """Book the force's charge from force_t to t: swdet's at the weak current, the lock detector's
+        own at the full one."""
         if t <= self.force_t:
             return
         f = self.force(self.force_t)
         if f and not self.off and not self.rst:
-            self.book(0.5 * (self.force_t + t), self.pump.weak(self.v, f > 0) * (t - self.force_t))
+            sw = self.force_sw and self.force_sw_start <= self.force_t < self.force_sw_end
+            if sw:
+                self.book(0.5 * (self.force_t + t), self.pump.weak(self.v, f > 0) * (t - self.force_t))
+            else:
+                # the region force: the full pump with boost up to T_BOOST after its start, then without
+                tb = self.force_since + self.t_boost
+                for (a, b, boost) in ((self.force_t, min(t, tb), True), (max(self.force_t, tb), t, False)):
+                    if b > a:
+                        i = self.pump.full(self.v, f > 0, self.n) * (1.0 if boost else 1.0 / BOOST)
+                        self.book(0.5 * (a + b), i * (b - a))
         self.force_t = t
+
+    def clear_pfd(self, t):
+        """A force holds the PFD's flops cleared: a pulse running when it begins ends with the charge
+        it gave so far."""
+        f = self.force(t)
+        if f != self.f_prev:
+            self.force_since = t
+            self.f_prev = f
+        if self.pfd and self.force(t):
+            e = (t - self.pfd_t) * self.pfd
+            self.book(t, self.pump.charge(e, self.v, self.n) - self.pfd_q)
+            self.pfd = 0
+
+    def hold(self, t):
+        """refd's fall, delayed by the pfd's hold: the hold takes the force as it is now."""
+        self.book_force(t)
+        self.hq = self.force(t) != 0
+        self.clear_pfd(t)
 
     def pfd_edge(self, t, kind):
         """A refd ('r') or fb ('f') edge at the PFD."""
         b0, b1 = self.blank
         if b0 <= t < b1 or (self.blank_open and t >= b0):
             return
-        forced = self.force(t) != 0
+        if self.force(t) or self.hq:
+            # a force, or the hold after one, keeps the flops cleared (pfd.spice)
+            self.pfd = 0
+            return
         if self.pfd == 0:
             self.pfd = 1 if kind == "r" else -1
             self.pfd_t, self.pfd_q = t, 0.0
         elif (self.pfd == 1 and kind == "f") or (self.pfd == -1 and kind == "r"):
             e = (t - self.pfd_t) * self.pfd
             q = self.pump.charge(e, self.v, self.n) - self.pfd_q
-            if not forced:
-                self.book(t + T_RESET, q)
+            self.book(t + T_RESET, q)
             self.e_last = e
             self.pfd = 0
         # a second edge of the same kind: the pulse goes on (tristate PFD)
 
     def pfd_long(self, t):
-        """A pulse that runs through a reference edge: book its charge so far. While a force holds the
-        pump, the PFD's flops go on but its pulse drives nothing: that part is counted as done."""
+        """A pulse that runs through a reference edge: book its charge so far. (A force clears the
+        PFD, clear_pfd; the branch below is kept for a pulse that a force met at this instant.)"""
         if self.pfd:
             e = (t - self.pfd_t) * self.pfd
             q = self.pump.charge(e, self.v, self.n) - self.pfd_q
@@ -380,6 +430,7 @@ class Loop:
         if i == 0:
             L["refd"] = t + self.line.t_md
             self.push(L["refd"], "refd", k)
+            self.push(L["refd"] + self.line.duty * self.Tk + self.t_hold, "hold", k)
         else:
             for (f, j) in (("q2", 2), ("q2d", 2), ("q3", 3), ("q4", 4), ("q6", 6)):
                 if j == i:
@@ -426,6 +477,7 @@ class Loop:
                 level = 1
         self.book_force(t)
         self.ld.q[f] = level
+        self.clear_pfd(t)
 
     def run_until(self, t_end):
         while self.events and self.events[0][0] < t_end:
@@ -444,6 +496,9 @@ class Loop:
                 self.sample(t, data)
             elif kind == "mark":
                 self.book_force(t)
+                self.clear_pfd(t)
+            elif kind == "hold":
+                self.hold(t)
         self.book_force(t_end)
         self.t = t_end
 

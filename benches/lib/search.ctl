@@ -21,9 +21,9 @@
 *  a trial.
 * In (string variables): sr_na, the N whose start is sought; sr_nb, a second N for the band search (0: none);
 * sr_mode: 0 for a start delay of sr_target (s), 1 for the longest delay the line reaches at vctrl = 0 with the
-* code found, capped at sr_target; 2 as 0, with the slowest code, 0, in place of the code found (a start beyond
-* 2 T; the code found is printed as band_code_found); sr_tol, the start's tolerance over T (0.005: 0.5 %); sr_T (s), sr_vdd (V);
-* sr_tmax, the transient's largest step.
+* code found, capped at sr_target; 2 as 0, with code sr_code2 in place of the code found (a start beyond 2 T; the
+* code found is printed as band_code_found); sr_tol, the start's tolerance over T (0.005: 0.5 %); sr_T (s), sr_vdd (V);
+* sr_tmax, the transient's largest step; sr_cstep: 1 lets a start out of reach take another code (mode 0), 0 not.
 * 1. Band search, for sr_na then sr_nb, at vctrl = VDD/2 (the open-loop form of the logic's search, which keeps
 *    the code whose lock point is next to vmid): the code c whose delay is over T while c + 1's is T or under
 *    (delays fall with the code; c = 0 if code 0 is already T or under, 15 if code 15 is still over), then the
@@ -48,10 +48,15 @@
 *    VDD/2 (the cap lies just off the floor of I_u, where 1/d bends). An edge that never comes reads 1/d = 0.
 *    Up to sixteen trials, until a settled delay is within sr_tol*T of its target, or until a step is clamped to the
 *    rail (0 or VDD) that the last trial already had: the target is then out of the line's reach, and the start is
-*    the nearest settled trial.
-* Out (const plot): sr_ca, sr_cb (codes; sr_cb = sr_ca when sr_nb is 0), sr_da, sr_db (their delays at VDD/2),
+*    the nearest settled trial. With sr_cstep = 1 (mode 0), a target out of the code's reach moves the start to
+*    another code (a start of 0.7 T at N = 8 lies above the band code's reach at VDD at tt: 0.713 T in the
+*    clean-clone sign-off run of commit 37b3ffd): the code that 1/d in proportion to w0 + code puts at the target,
+*    at least one code on, whose first trial is where the old code's settled trials put the delay that this
+*    proportion turns into the target on the new code (or the rail, where none lies beyond it); the loop then
+*    runs on that code (start_code; band_code_a stays the band search's).
+* Out (const plot): sr_ca, sr_cb (codes; sr_cb = sr_ca when sr_nb is 0; sr_ca the start's code), sr_da, sr_db (their delays at VDD/2),
 * sr_vf (the start vctrl), sr_df (its delay, fb - refd), sr_ntr (edges timed); printed: band_code_a,
-* band_delay_a_ps, band_code_b, band_delay_b_ps, start_delay_ratio, start_vctrl_v, search_edges, search_ns.
+* band_delay_a_ps, band_code_b, band_delay_b_ps, start_code, start_delay_ratio, start_vctrl_v, search_edges, search_ns.
 * An edge that has not reached fb 8 T after its launch counts as too slow (10 T).
 set sr_plot = $curplot
 setplot const
@@ -131,6 +136,12 @@ let sr_yp = 0
 let sr_sl = 0
 let sr_stp = 0
 let sr_pp = 0
+let sr_cs0 = -1
+let sr_hv = vector(32)*0
+let sr_hd = vector(32)*0
+let sr_hn = 0
+let sr_ha = 0
+let sr_hb = 0
 setplot $sr_plot
 while const.sr_phase lt 4
   let const.sr_need = 0
@@ -302,6 +313,16 @@ while const.sr_phase lt 4
         end
       end
     end
+    * every settled trial of the start's code is kept (vctrl, delay), for a code step below
+    if const.sr_set = 1
+      if const.sr_d lt 9*const.sr_T
+        if const.sr_hn lt 32
+          let const.sr_hv[const.sr_hn] = const.sr_tv
+          let const.sr_hd[const.sr_hn] = const.sr_d
+          let const.sr_hn = const.sr_hn + 1
+        end
+      end
+    end
     * the point just timed (an edge that never came reads 1/d = 0), with the Illinois rule: an end kept twice in a
     * row has its distance to the target halved
     let const.sr_y1 = 0
@@ -353,13 +374,13 @@ while const.sr_phase lt 4
         end
       end
     end
-    * mode 2: as mode 0, but with the slowest code, 0, in place of the code found (printed as band_code_found):
-    * a start beyond 2 T; the first point is code 0 at VDD/2, timed there unless the band search has it settled
+    * mode 2: as mode 0, but with code sr_code2 in place of the code found (printed as band_code_found): a start
+    * beyond 2 T; the first point is code sr_code2 at VDD/2, timed there unless the band search has it settled
     if $sr_mode = 2
       if const.sr_it = 0
         echo "band_code_found = $&const.sr_ca"
-        let const.sr_ca = 0
-        let const.sr_cb = 0
+        let const.sr_ca = $sr_code2
+        let const.sr_cb = $sr_code2
         let const.sr_df = 100*const.sr_T
         let const.sr_hs = 0
         let const.sr_hq = 0
@@ -443,14 +464,102 @@ while const.sr_phase lt 4
           end
         end
       end
-      * mode 2's first point: code 0 at VDD/2, settled by the band search already
+      * mode 2's first point: code sr_code2 at VDD/2, where the band search has it settled already
       if $sr_mode = 2
         if const.sr_it = 0
-          if const.sr_stab[($sr_na - 5)*16] gt 0.5
+          if const.sr_stab[($sr_na - 5)*16 + $sr_code2] gt 0.5
             let const.sr_need = 0
-            let const.sr_d = const.sr_dtab[($sr_na - 5)*16]
+            let const.sr_d = const.sr_dtab[($sr_na - 5)*16 + $sr_code2]
             let const.sr_set = 1
-            echo "search: code 0 at VDD/2 from the band search, delay/T $&const.sr_d"
+            echo "search: code $sr_code2 at VDD/2 from the band search, delay/T $&const.sr_d"
+          end
+        end
+      end
+      * the target beyond this code's reach at the rail, with sr_cstep = 1 (mode 0 only): the start takes the code
+      * that 1/d in proportion to w0 + code puts at the target from the nearest settled trial (at least one code
+      * on), and its trials begin again
+      if const.sr_need = 0
+        if const.sr_it gt 1
+          if $sr_mode = 0
+            if $sr_cstep = 1
+              if abs(const.sr_df - const.sr_tgt) gt $sr_tol*const.sr_T
+                let const.sr_x = (const.sr_w0 + const.sr_ca)*const.sr_df/const.sr_tgt - const.sr_w0
+                let const.sr_q = -1
+                if const.sr_df gt const.sr_tgt
+                  let const.sr_q = ceil(const.sr_x)
+                  if const.sr_q lt const.sr_ca + 1
+                    let const.sr_q = const.sr_ca + 1
+                  end
+                  if const.sr_q gt 15
+                    let const.sr_q = 15
+                  end
+                else
+                  let const.sr_q = floor(const.sr_x)
+                  if const.sr_q gt const.sr_ca - 1
+                    let const.sr_q = const.sr_ca - 1
+                  end
+                  if const.sr_q lt 0
+                    let const.sr_q = 0
+                  end
+                end
+                if const.sr_q ne const.sr_ca
+                  if const.sr_cs0 lt 0
+                    let const.sr_cs0 = const.sr_ca
+                  end
+                  echo "search: the start lies beyond code $&const.sr_ca's reach (nearest $&const.sr_df s at $&const.sr_vf V); code $&const.sr_q"
+                  * the first trial of the new code: where the old code's settled trials put the delay that 1/d in
+                  * proportion to w0 + code turns into the target on the new code (1/d interpolated in vctrl between
+                  * the nearest trials on either side of it; the rail where none lies beyond it)
+                  let const.sr_x = const.sr_tgt*(const.sr_w0 + const.sr_q)/(const.sr_w0 + const.sr_ca)
+                  let const.sr_ha = -1
+                  let const.sr_hb = -1
+                  let const.sr_k = 0
+                  while const.sr_k lt const.sr_hn
+                    if const.sr_hd[const.sr_k] ge const.sr_x
+                      if const.sr_ha lt 0
+                        let const.sr_ha = const.sr_k
+                      else
+                        if const.sr_hd[const.sr_k] lt const.sr_hd[const.sr_ha]
+                          let const.sr_ha = const.sr_k
+                        end
+                      end
+                    else
+                      if const.sr_hb lt 0
+                        let const.sr_hb = const.sr_k
+                      else
+                        if const.sr_hd[const.sr_k] gt const.sr_hd[const.sr_hb]
+                          let const.sr_hb = const.sr_k
+                        end
+                      end
+                    end
+                    let const.sr_k = const.sr_k + 1
+                  end
+                  if const.sr_ha ge 0
+                    if const.sr_hb ge 0
+                      let const.sr_e1 = 1/const.sr_hd[const.sr_ha]
+                      let const.sr_e2 = 1/const.sr_hd[const.sr_hb]
+                      let const.sr_tv = const.sr_hv[const.sr_ha] + (1/const.sr_x - const.sr_e1)*(const.sr_hv[const.sr_hb] - const.sr_hv[const.sr_ha])/(const.sr_e2 - const.sr_e1)
+                      if const.sr_tv lt 0
+                        let const.sr_tv = 0
+                      end
+                      if const.sr_tv gt $sr_vdd
+                        let const.sr_tv = $sr_vdd
+                      end
+                    end
+                  end
+                  let const.sr_hn = 0
+                  let const.sr_ca = const.sr_q
+                  let const.sr_hs = 0
+                  let const.sr_hq = 0
+                  let const.sr_side = 0
+                  let const.sr_same = 0
+                  let const.sr_same0 = 0
+                  let const.sr_np = 0
+                  let const.sr_df = 100*const.sr_T
+                  let const.sr_need = 1
+                end
+              end
+            end
           end
         end
       end
@@ -639,7 +748,12 @@ while const.sr_phase lt 4
   end
 end
 setplot $sr_plot
-echo "band_code_a = $&const.sr_ca"
+let sr_x = const.sr_ca
+if const.sr_cs0 ge 0
+  let sr_x = const.sr_cs0
+end
+echo "band_code_a = $&sr_x"
+echo "start_code = $&const.sr_ca"
 let sr_x = const.sr_da*1e12
 echo "band_delay_a_ps = $&sr_x"
 echo "band_code_b = $&const.sr_cb"

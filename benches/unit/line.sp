@@ -31,7 +31,7 @@ line unit bench: band tuning curves of the delay line (vcdl, open loop), lock co
 *   loop gain (RL-4, DR-6): beta_N at each N's lock point, the pump (pfd, reshaper, cp) fed by the line's own
 *   icp: dV/de of the pump's output over one cycle for a +-20 ps error, times kdl_N; icp_lock_N_ua.
 * Every measure is checked: a missing edge ends the bench with an error.
-.param kicp=6.571 tset=-999
+.param kicp=6.80 tset=-999
 Vkicp kicpn 0 {kicp}
 Vtset tsetn 0 {tset}
 .include $ROOT/cells/dcell.spice

@@ -14,7 +14,7 @@ line_bias unit bench: the line's V-to-I (lbias inside vcdl): I_u against vctrl f
 * A node that does not move, or is still outside 2 % at 30 ns, fails the bench.
 * Parameter tset: a temperature (C) to run at instead of the corner's.
 * Every measure is checked.
-.param kicp=6.571 tset=-999
+.param kicp=6.80 tset=-999
 Vkicp kicpn 0 {kicp}
 Vtset tsetn 0 {tset}
 .include $ROOT/cells/dcell.spice

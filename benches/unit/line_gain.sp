@@ -1,12 +1,19 @@
 line_gain unit bench: beta per N at given lock points (RL-4, DR-6), the line's own icp feeding the pump
-* The line and pump as in benches/unit/line.sp; the lock points (code, vctrl) and K_dl per N are parameters
-* (code_N, v_N, kdl_N: from a run of benches/unit/line.sp at the same corner, which finds them; the defaults
-* are its tt run, build/line/L2-tt), so a change of lbias's icp ratio k or of cp's k_N legs (which move neither
-* the lock points nor K_dl) is checked in minutes. For each N: sel = N, the code, vctrl = v_N; the pump's
-* output held at v_N until 4.8 ns, then free; its move from 5 to 10 ns for fb - refd = +20 ps and -20 ps
-* gives dV/de; beta_N = dV/de * kdl_N; icp_lock_N_ua. Every measure is checked.
-.param code_8=6 code_7=3 code_6=1 code_5=0 v_8=0.8877 v_7=0.9173 v_6=0.9102 v_5=0.8462
-+ kdl_8=6.312 kdl_7=6.101 kdl_6=6.239 kdl_5=7.204
+* The line and pump as in benches/unit/line.sp, with what hangs on them in the loop: the bias block feeds lbias (ibl)
+* and the pump (ibc), the line's vctrl IS the pump's output vcp (lbias's input gate loads it, and icp follows it),
+* and vcp carries the window comparator's three input gates (as the model's pump deck: nfet W 4 L 1 each, an upper
+* bound). The lock points (code, vctrl) and K_dl per N are parameters (code_N, v_N, kdl_N; the defaults are the
+* model bench's at tt, the clean-clone sign-off run of commit 37b3ffd), so a change of lbias's icp legs or of cp's
+* k_N legs (which move neither the lock points nor K_dl) is checked without the line bench (about 35 min at tt
+* for two N; code_N = -1 skips an N). For each N: sel = N, the code,
+* vcp held at v_N until 4.8 ns, then free; its move from 5 to 10 ns (the edge pair at 7 ns, a first pair at 2 ns
+* with vcp held) for fb - refd = e, e = -25, -10, +10 and +25 ps; dV/de is the least-squares slope over the four,
+* and beta_N = dV/de * kdl_N. A single +-20 ps pair read 3.7 % above the pairs at +-5, +-10 and +-25 ps, which
+* agree within 1 % (N = 8, tt, build/bw/exp; cause not isolated), hence the fit. icp_lock_N_ua: the pump current
+* from the line there; cap_pf: vcp's capacitance (20 uA for 10 ns, edges quiet) at the last N's point. A skipped
+* N (code_N < 0) prints -1. Every measure is checked.
+.param code_8=7 code_7=4 code_6=2 code_5=0 v_8=0.8739 v_7=0.8897 v_6=0.8761 v_5=0.8678
++ kdl_8=6.4275 kdl_7=6.5135 kdl_6=6.9254 kdl_5=7.2744
 Vpc8 pc8 0 {code_8}
 Vpc7 pc7 0 {code_7}
 Vpc6 pc6 0 {code_6}
@@ -19,9 +26,9 @@ Vpk8 pk8 0 {kdl_8}
 Vpk7 pk7 0 {kdl_7}
 Vpk6 pk6 0 {kdl_6}
 Vpk5 pk5 0 {kdl_5}
-.param kicp=6.571 tset=-999
-Vkicp kicpn 0 {kicp}
+.param tset=-999
 Vtset tsetn 0 {tset}
+.include $ROOT/cells/bias.spice
 .include $ROOT/cells/dcell.spice
 .include $ROOT/cells/lbias.spice
 .include $ROOT/cells/fbmux.spice
@@ -32,12 +39,14 @@ Vtset tsetn 0 {tset}
 .options method=trap klu
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vc vctrl 0 {0.5*vdd}
-Ibl ibl 0 10u
+* the bias block (pd low) with a pfet diode on ibw, as the window comparator's input mirror (bias.spice's receivers)
+Vpd pd 0 0
+Xbias pd ibl ibc ibw vdd vss bias
+XMdw ibw ibw vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5
 * pump-side diode on icp (cp.spice: W 12 L 1, four fingers), own supply through a meter
 * the pump (pfd, reshaper, cp) on its own supply; its icp pin takes the line's icp through the meter Vim
-* (icp = i(Vim)); its refd/fb inputs are ideal edges (refp, fbp), its output vcp a node of its own, held at
-* vset through an ideal switch except in the gain runs
+* (icp = i(Vim)); its refd/fb inputs are ideal edges (refp, fbp), its output vcp (the line's vctrl) held at vset
+* through an ideal switch until 4.8 ns
 Vddp vddp 0 {vdd}
 Vim icpp icp 0
 .model hold_sw sw vt=0.5 vh=0.1 ron=1 roff=1e14
@@ -46,7 +55,6 @@ Vfp fpx 0 pulse(0 0 2n 30p 30p 2.47n 5n)
 Erp refp 0 rpx 0 {vdd}
 Efp fbp 0 fpx 0 {vdd}
 Vlow low 0 0
-Iibc ibc 0 10u
 Vmid vmid 0 {vdd/2}
 Vset vset 0 {vdd/2}
 Vhold hold 0 pulse(1 1 4.8n 10p 10p 100n 200n)
@@ -54,6 +62,11 @@ Shold vcp vset hold 0 hold_sw
 Xpfd refp fbp low low low up dn vddp vss pfd
 Xrs up dn rup rupb rdn rdnb vddp vss reshaper
 Xcp rup rupb rdn rdnb low icpp ibc low vmid s5 s6 s7 s8 vcp vddp vss cp
+* the window comparator's input gates on vcp (nfet W 4 L 1, source and drain on vss) and the capacitance probe
+XMw1 vss vcp vss vss sky130_fd_pr__nfet_01v8 L=1 W=4
+XMw2 vss vcp vss vss sky130_fd_pr__nfet_01v8 L=1 W=4
+XMw3 vss vcp vss vss sky130_fd_pr__nfet_01v8 L=1 W=4
+Iinj 0 vcp pwl(0 0 1 0)
 * reference through a meter (charge into in)
 Vin inr 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 Vinm inr in 0
@@ -70,7 +83,7 @@ Vs5 s5 0 0
 Vs6 s6 0 0
 Vs7 s7 0 0
 Vs8 s8 0 {vdd}
-X1 in vctrl ibl b0 b1 b2 b3 s5 s6 s7 s8 t1 t2 t3 t4 t5 t6 t7 t8 fb refd icp vdd vss vcdl
+X1 in vcp ibl b0 b1 b2 b3 s5 s6 s7 s8 t1 t2 t3 t4 t5 t6 t7 t8 fb refd icp vdd vss vcdl
 * outside loads: combiner inputs (n 1.26 / p 1.06), flop clocks (n 0.42 / p 0.42), pfd inputs (n 0.84 / p 1)
 .subckt gpair a vdd vss wn=0.42 wp=0.42
 XMn vss a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn}
@@ -115,9 +128,22 @@ let kdl[0] = @vpk8[dc]
 let kdl[1] = @vpk7[dc]
 let kdl[2] = @vpk6[dc]
 let kdl[3] = @vpk5[dc]
-let betav = vector(4)
-let icpn = vector(4)
-let dq = vector(2)
+* N skipped (code_N < 0) print -1
+let betav = vector(4)*0 - 1
+let icpn = vector(4)*0 - 1
+let dq = vector(4)
+let ev = vector(4)
+let ev[0] = -25e-12
+let ev[1] = -10e-12
+let ev[2] = 10e-12
+let ev[3] = 25e-12
+let sev = 0
+let see = 0
+let ee = 0
+let dqv = 0
+let c1 = -1e3
+let c2 = -1e3
+let cap_pf = 0
 let nb = 0
 let nn = 0
 let cc = 0
@@ -134,18 +160,17 @@ let vb = 0
 let icn = 0
 let bb = 0
 let ii = 0
-* ---- loop gain: at each N's lock point, the pump's charge per cycle against a +-20 ps error ----
-* sel = N, the lock code, the line's vctrl at lock_v_N (so the line's own icp feeds the pump), the pump's output
-* vcp held at the same level until 4.8 ns, then free: its move from 5 to 10 ns (the cycle at 7 ns) for
-* fb - refd = +20 ps and -20 ps gives dV/de; beta_N = dV/de * kdl_N (the error's decay per cycle, first order);
-* icp_lock_N_ua: the pump current from the line there
+* ---- loop gain: at each N's lock point, the pump's charge per cycle against e = -25, -10, +10, +25 ps ----
+* sel = N, the lock code, vcp (the line's vctrl) held at lock_v_N until 4.8 ns, then free: its move from 5 to
+* 10 ns (the pair at 7 ns) for each e; dV/de = sum(e*dV)/sum(e^2) (the least-squares slope: the e are
+* symmetric about 0); beta_N = dV/de * kdl_N (the error's decay per cycle, first order); icp_lock_N_ua: the
+* pump current from the line there
 let nb = 0
 while nb < 4
   let nn = 8 - nb
   let cc = lockc[nb]
   if cc >= 0
     let vl = lockv[nb]
-    alter vc dc = $&vl
     alter vset dc = $&vl
     let b0v = 0
     let b1v = 0
@@ -187,8 +212,8 @@ while nb < 4
     alter @vrp[pulse] = [ 0 1 2e-9 30e-12 30e-12 2.47e-9 5e-9 ]
     alter @vhold[pulse] = [ 1 0 4.8e-9 10e-12 10e-12 100e-9 200e-9 ]
     let ie = 0
-    while ie < 2
-      let td = 2e-9 + 20e-12*(1 - 2*ie)
+    while ie < 4
+      let td = 2e-9 + ev[ie]
       alter @vfp[pulse] = [ 0 1 $&td 30e-12 30e-12 2.47e-9 5e-9 ]
       tran 5p 10.1n
       let va = -1e3
@@ -200,21 +225,44 @@ while nb < 4
         quit 1
       end
       let dq[ie] = vb - va
+      let ee = ev[ie]*1e12
+      let dqv = dq[ie]*1e3
+      echo "dv N=$&nn: e $&ee ps, dV $&dqv mV"
       if ie = 0
+        let icn = -1
         meas tran icn avg i(Vim) from=1e-9 to=4.5e-9 > /dev/null
+        if icn < 0
+          echo "Error: icp not measured (N = $&nn)"
+          quit 1
+        end
         let icpn[nb] = icn*1e6
       end
       let ie = ie + 1
     end
-    let betav[nb] = (dq[0] - dq[1])/40e-12*kdl[nb]*1e-9
+    let sev = ev[0]*dq[0] + ev[1]*dq[1] + ev[2]*dq[2] + ev[3]*dq[3]
+    let see = ev[0]^2 + ev[1]^2 + ev[2]^2 + ev[3]^2
+    let betav[nb] = sev/see*kdl[nb]*1e-9
     let bb = betav[nb]
     let ii = icpn[nb]
     echo "gain N=$&nn: code $&cc, vctrl $&vl V, icp $&ii uA, beta $&bb"
   end
   let nb = nb + 1
 end
+* ---- vcp's capacitance at the last N's point: edges quiet, vcp released at 4.8 ns, 20 uA in from 6 to 16 ns ----
 alter @vrp[pulse] = [ 0 0 2e-9 30e-12 30e-12 2.47e-9 5e-9 ]
 alter @vfp[pulse] = [ 0 0 2e-9 30e-12 30e-12 2.47e-9 5e-9 ]
+alter @iinj[pwl] = [ 0 0 6e-9 0 6.01e-9 20e-6 16e-9 20e-6 16.01e-9 0 ]
+tran 10p 18n
+let c1 = -1e3
+let c2 = -1e3
+meas tran c1 find v(vcp) at=5.9e-9 > /dev/null
+meas tran c2 find v(vcp) at=17e-9 > /dev/null
+if c1 < -1e2 or c2 < -1e2 or c2 - c1 < 0.02
+  echo "Error: vcp's capacitance not measured"
+  quit 1
+end
+let cap_pf = 200e-15/(c2 - c1)*1e12
+alter @iinj[pwl] = [ 0 0 1 0 ]
 alter @vhold[pulse] = [ 1 1 4.8e-9 10e-12 10e-12 100e-9 200e-9 ]
 alter vs5 dc = 0
 alter vs6 dc = 0
@@ -237,5 +285,6 @@ print icp_lock_8_ua
 print icp_lock_7_ua
 print icp_lock_6_ua
 print icp_lock_5_ua
+print cap_pf
 .endc
 .end

@@ -9,7 +9,7 @@ line_slow unit bench: the line's slow end (RL-2: vctrl = 0, code 0) and the band
 *   slow end: code 0 at vctrl = 0.39 VDD; fast end: code 15 at vctrl = 0.61 VDD; per-stage delay of the rising
 *   edge of 21 ns followed from c0 to t8: (t8 - t1)/7 (slow_ps, fast_ps).
 * Every measure is checked: a lost edge in the RL-2 run fails the bench, after the extremes are measured.
-.param kicp=6.571 tset=-999
+.param kicp=6.80 tset=-999
 Vkicp kicpn 0 {kicp}
 Vtset tsetn 0 {tset}
 .include $ROOT/cells/dcell.spice

@@ -12,7 +12,11 @@ pump: pfd + reshaper + cp charge per reference cycle Q(e), static phase offset, 
 * (1.0 to 1.9 ns); weak currents the same way with weak high. c_eff_pf: the weak up current for
 * 2.6 ns into the free vctrl. Force kick: weak rising with upper (lower) held for T/2, as in a factor
 * change, charge over the held weak current times 2.5 ns. k_N: the held up current at s7, s6, s5
-* over that at s8. rst: vctrl from 0 V to vmid - 10 mV (time) and the error at 200 ns.
+* over that at s8. Held force of the lock detector (weak low, as the top assembly drives it for upper
+* and lower): upper (lower) held 15 ns with vctrl held at 0.9 V: force_boost_ns, the time from rup (rdn)
+* to the boost's end (pbst rising, nbst falling: the cell's boost limit, about 5 ns asked), and the
+* current before it ends (1.0 to 1.9 ns) and after (10 to 12 ns): force_boost_ua_up, force_ua_up, ...
+* rst: vctrl from 0 V to vmid - 10 mV (time) and the error at 200 ns.
 * Every measure is checked: a failed one prints pump_failed = 1 and ends ngspice with status 1.
 .include $ROOT/cells/pfd.spice
 .include $ROOT/cells/reshaper.spice
@@ -394,6 +398,58 @@ foreach sk 7 6 5
   end
   let kn = ik*1e6/iv[1]
   echo "k_$sk = $&kn"
+end
+* ---------------- held force: the boost limit (vctrl held at 0.9 V, weak low, sel = 8) ----------------
+alter Vs8x dc = 1
+alter Vs7x dc = 0
+alter Vs6x dc = 0
+alter Vs5x dc = 0
+alter Vset dc = 0.9
+alter @vhold[pulse] = [ 1 1 4.8n 10p 10p 100n 200n ]
+foreach fd up dn
+  if $fd = up
+    alter @vupx[pulse] = [ 0 1 3n 30p 30p 15n 100n ]
+    alter @vlox[pulse] = [ 0 0 3n 30p 30p 15n 100n ]
+  else
+    alter @vupx[pulse] = [ 0 0 3n 30p 30p 15n 100n ]
+    alter @vlox[pulse] = [ 0 1 3n 30p 30p 15n 100n ]
+  end
+  tran 10p 19n
+  let ton = -1e30
+  let tbe = -1e30
+  if $fd = up
+    meas tran ton when v(rup)=0.9 rise=1 td=2.95n
+    meas tran tbe when v(xcp.pbst)=0.9 rise=1 td=3.5n
+  else
+    meas tran ton when v(rdn)=0.9 rise=1 td=2.95n
+    meas tran tbe when v(xcp.nbst)=0.9 fall=1 td=3.5n
+  end
+  if ton < -1e29
+    let fails = fails + 1
+  end
+  if tbe < -1e29
+    let fails = fails + 1
+  end
+  let t3 = ton + 1.0n
+  let t4 = ton + 1.9n
+  let t5 = ton + 10n
+  let t6 = ton + 12n
+  let ib = -1e30
+  let ia = -1e30
+  meas tran ib avg i(Vset) from=$&t3 to=$&t4
+  meas tran ia avg i(Vset) from=$&t5 to=$&t6
+  if ib < -1e29
+    let fails = fails + 1
+  end
+  if ia < -1e29
+    let fails = fails + 1
+  end
+  let fbn = (tbe - ton)*1e9
+  let ibu = abs(ib)*1e6
+  let iau = abs(ia)*1e6
+  echo "force_boost_ns_$fd = $&fbn"
+  echo "force_boost_ua_$fd = $&ibu"
+  echo "force_ua_$fd = $&iau"
 end
 * ---------------- rst: precharge of vctrl from 0 V to vmid ----------------
 * vctrl held at 0 V until 5 ns with rst high, then released: time from release to within 10 mV of

@@ -1334,3 +1334,218 @@ on the cells of commit 52f8809).
   ff's match_pct (6.64 %) is cycle 22's -31 ps: a figure of the deck's numerical noise. Fix: none
   here (a finer step costs more CPU); noted for the row model_match.
 
+
+## Design failures: the start out of the band code's reach (session of 2026-12-21, second)
+
+Runs with `signoff sim signoff/amrift.toml BENCH --corner C -j 1` in build/lead/s5/ on the cells of commit
+c9c9b7e, benches/lib/search.ctl with the code step below.
+
+- **lock_typical, attempt 2: a start beyond the band code's reach takes another code.** The loop bench's
+  start = -0.3 asks the line at 0.7 T at N = 8; with the band search's code the line reaches 0.713 T at tt
+  (code 6 at VDD) and 0.80 T at ss (code 8), because lbias's I_u is flat above ~1.4 V (its upper pair
+  saturates), so the run stopped with an error. The search (mode 0, sr_cstep = 1) now moves a start that a
+  rail trial shows out of reach to the code that 1/d in proportion to w0 + code puts at the target (at least
+  one code on), and starts that code's trials where the old code's settled trials put the matching delay.
+  tt: code 7 at 1.318 V, 0.6995 T in 18 search edges (build/lead/s5/loop-tt-m4). A first version started
+  the new code at the rail: code 7 reads 0.688 T flat from 1.57 to 1.8 V, and the one-sided steps of the
+  prior slope (two trials under 50 mV apart) walked down 21 mV a trial until the trial count ran out
+  (39 edges, 0.688 T; build/lead/s5/loop-tt-m3).
+- **ss: 0.7 T is out of every code's reach.** Code 15 at 1.71 V reads 0.7145 T (code 8 0.80, code 12 0.744,
+  code 14 0.723 T; build/lead/s5/loop-ss_125C_1v71-m3): the line's stage at VDD with every leg on is 447 ps
+  against the 437 ps a 0.7 T start asks, while the row fastest_ps (470 ps, met at 468) asks it only at the
+  window's top. The run still stops with its error. The loop run from there (not judged) shows what the
+  flat top costs: the error stays at 28.4 % for 9 cycles while vctrl slews across the flat stretch, and
+  cycle 15 reads 19.9 % (from 0.80 T on code 8, 3.83 %). Cause: lbias's flat I_u above ~1.4 V (the
+  design review's RL-2 at the other end). Fix: open; lbias with a pair above the window
+  (doc/attempts/lbias-i3-rev2.patch, reach 0.686 T at ss) is the candidate, with the search's trials after a
+  rail trial (its nb tail).
+- **pullin n = 8 from 0.6 T at tt: on code 11 at 1.748 V (0.609 T, within the bench's 1 %), err15 7.61 %**
+  (build/lead/s5/pullin-n8-l0b): the same flat top, 6 cycles at 39 % before the delay moves. Before the code
+  step the run stopped (0.713 T on code 6). N = 5 from 0.6 T: code 2 at 1.180 V, 0.599 T, err15 0.79 %
+  (build/lead/s5/pullin-n5-l0b; before: stopped at 0.639 T on code 0).
+- **switch_min_pulse at tt from -0.3 on code 7: 38.78 %** (build/lead/s5/loop-tt-m4; err15 0.81, err45 0.092,
+  overshoot 0.81 %, false_lock 0): the closing half-period in cycle 19, after the error rose to 4.51, 5.04
+  and 2.92 % in cycles 17 to 19 (the line late: the half-periods of the new period grow from 51.9 to 53.2 %
+  before the closing 42.9 %). A rerun to 125 ns saving the forces and the PFD (build/lead/s5/diag-tt,
+  diag.txt) splits the fall of vctrl after the switch (0.876 -> 0.834 V; the N = 5 lock point on code 0 is
+  0.867 V, 9 mV from the N = 8 one on code 7) into two dn pulses of about equal weight: the switch's kick
+  (fdn, lower and the weak dn from 90.72 to 92.86 ns: 22 mV) and a PFD dn of 573 ps on cycle 17 (20 mV).
+  The second is no delay error: refd rose 1.137 ns after the reference on cycle 17 against 0.735 ns on
+  cycle 16, because cell 0 is a dcell on the band code and code 7 -> 0 slowed it by 0.40 ns, while fb of
+  cycle 16 (d = 5.004 ns, on time) had left cell 0 under the old code; the first pair after the change
+  reads refd(17) - fb(16) = T + (change of cell 0's delay) - d. Cause: cell 0 follows the band code, so
+  every band change puts its cell-0 step into one PFD comparison (at a rising N, code 0 -> 6, it is an up,
+  with the kick's). Fix (next attempt, not made here): cell 0 on a fixed code (the taps and the lock
+  detector read refd through cell 0, so they do not depend on its delay), with the restart bench's line
+  model (benches/gen/restart.py, which gives cell 0 the new stage delay) changed to match before its
+  margins are trusted; the kick's size (22 mV, about 3.5 % of T at N = 5's 1.6 T/V) against the
+  architecture's 2 %.
+
+## Design failures: the lock detector's forces and the PFD under them (session of 2026-12-21, second)
+
+Runs in build/force/ (signoff sim from copies of the tree: wt = commit c9c9b7e with the new pfd and the
+proposed top assembly; wt2 = wt with the new cp; faultcopy = wt2 with faults/lockdet_no_force.patch),
+unit benches with benches/unit.sh, and loop-model what-ifs on the blocks.pkl of the clean-clone run of
+commit 37b3ffd (/work/ci-s4/.../spec/model/CORNER/cosim; build/force/loop_scan.py, cosim_what.py).
+
+- **The PFD resumed with the wrong pairing after the lock detector's upper force (pullin n=8 long=2,
+  tt, clean-clone run of 37b3ffd: the upper force took the delay from 2.29 T to 1.37 T by cycle 10, then
+  the error rose to 90 and 122 % and err15 read 101.7 %; the model at ff: a limit cycle after 8 -> 7 and
+  N = 7 from vctrl = 0).** Cause: upper and lower acted after the PFD's flops, which ran on under the
+  force; when the force ended the flops held the pairing of fb with the refd two periods on (e = d - 2 T
+  < 0), a full-current dn back into upper. Fix (cells/pfd.spice): a force holds both flops cleared, and a
+  force that spans a refd fall keeps them so until the first refd fall after its end, plus ~0.3 ns (a
+  latch that takes the force on a pulse three inverters after refd's fall). A PFD restarted cleared at
+  that phase phi pairs correctly for any delay from phi to T + phi, which covers every active region at
+  duty 45 to 55 % if the delay after refd's fall is 200 to 450 ps: measured 255 ff, 321 tt, 424 ss
+  (benches/unit/pfd.sp, build/force/pfd-CORNER). A switch's force ends before refd's fall, so the latch
+  never takes it (kick_release_ps 105 ff, 133 tt, 172 ss from upper's fall to the restart).
+- **First cut of the hold: the project's dff inside pfd.** It worked (hold_release_ps 269 ff, 337 tt,
+  447 ss) but made pfd a block that holds another, no longer a leaf cell of the configuration (design
+  review RL-7 listed pfd as a leaf). Fix: the hold built in the cell (NAND latch, pulse from ckh).
+- **Second cut: a latch set by the force itself held the PFD after a switch's force too** (kick_release_ps
+  768 ps at tt: the restart waited for the next refd fall, moving the retime's restart, design review
+  RL-3). Cause: set by the force's level, the latch remembered a force that never spanned a refd fall.
+  Fix: the latch takes the force only during the pulse (a sampled flop's behaviour).
+- **The hold latch came up set at DC: the pfd unit bench lost cycle 1 (up rose at 6.1 ns, not 1 ns), and
+  the model's pump deck lost its first pair at ff and paired each refd with the next period's early fb
+  for the rest of the run (Q(-400 ps) = +710 fC, "Q(e) does not rise with e": build/force/model-ff of
+  09:38, and the same in a model run on the shared working tree, build/bw/model-ff).** Cause: a
+  static latch has two DC states, and the first release came only at the first refd fall, after the
+  deck's first fb edge. A bench start that cleared it was tried first (refd high at DC, blank to 0.6 ns)
+  and dropped: every other deck that holds the pfd would need the same. Fix (cells/pfd.spice): a refd-stopped
+  clear (rt charges through a W 0.42 L 8 pfet into 20 fF while refd is low, about 9 ns to the threshold
+  at tt against 2.75 ns of low refd at duty 45 %), so at DC, where refd rests low, the latch is cleared;
+  the bench starts from DC again and cycle 1 reads 118 ps refd-to-up as before. Its nfet on refd is
+  matched on fb (cin 4.57 against 4.51 fF at ss).
+- **Pull-in from vctrl = 0 stalls at the weak current (pullin n=8 long=1 err15 60.3 %, n=5 57.2 %, the
+  clean-clone run of 37b3ffd).** The model reproduces both (60.2, 57.2 %) with the lock detector's force
+  at 1/6 of the boosted pump current (I_cp/4 against 1.5 I_cp), and needs 2/3 or more to meet cycle 15
+  (build/force/loop_scan.py on the tt blocks: 2/3 0.9 and 1.9 %, 1/2 6.5 and 4.4 %). Cause: the top
+  assembly drove the pump's weak input from upper OR lower, so every force of the lock detector, its own
+  regions included, ran at I_cp/4. Fix (cells/amrift.spice; tested first in
+  build/force/wt): weak = fup OR fdn, so only a switch's force (the kick) is weak; the regions' forces
+  drive the full pump. On transistors with the new pfd and the full pump with boost (build/force/p1-*):
+  n=8 long=1 err15 0.83 %, n=5 long=1 1.36 %.
+- **The full pump with boost held for whole periods cycles between upper and lower at ff** (model on
+  the ff blocks, 7 -> 6 from lock points 30 mV inside opposite window edges: errors 53, 10, 20, 28 %
+  repeating; the scenario edges_in_a: 21 of 56 changes unsettled). Cause: 0.44 V a period with the line
+  a period behind (the lock detector sees the delay a period late, the bias lines lag): the force crosses
+  the active region before it ends. Fix (cells/cp.spice): the boost ends once up or dn has lasted ~5 ns
+  (a timer on up OR dn from a copy of ibc into 58 fF; measured 5.5 ns up, 5.7 ns dn at tt,
+  benches/unit/pump.sp, build/force/pump-tt_025C_1v80); a PFD pulse is always shorter. Model with it
+  (T_BOOST 4.5 ns at ff) on the ff blocks: every scenario settles, relock 124.9 ns worst
+  (build/force/cs-final2-ff); tt 124.9 and ss 159.9 ns, as before the change. Transistors with it
+  (build/force/p2-*): n=8 long=1 err15 1.33 %, n=5 long=1 1.71 % (5.1 and 5.3 % at cycles 10 to 12
+  after the force ends: the loop rings once, RL-5's lag); n=8 long=2 3.18 % (code 0's reach, next
+  note); the faulted copy from the same start 101.5 % (build/force/f2-n8l2): the fault is seen.
+- **A held dn sags: 139 uA after 10 ns against 167 uA held briefly (tt, benches/unit/pump.sp
+  force_ua_dn; a held up stays at 167 uA).** The idle source current flows into vrep for the whole
+  force, more than the replica amplifier's 40 uA tail can take. Cause in the sink bank not traced; the
+  force keeps its sign and most of its size, so it is left as it is.
+- **n=5 long=1 reads 447, 347, 247, 147 % at cycles 2 to 5** (build/force/p2-n5l1; 328 to 128 % in
+  p1-n5l1): steps of one period, the true-delay follower meeting the edge after a lost one: at vctrl
+  near 0 on code 0 the N = 5 line loses the reference pulse (pending rl2-line-floor). Not the force's.
+- **pullin_beyond_2t cannot meet 2 % on code 0 at tt.** The start (2.3 T, long = 2) is made on code 0
+  and the run stays on it; code 0's shortest delay at N = 8 is 1.026 T (model line tables of the
+  clean-clone run at 1.5 to 1.8 V; the transistor search agrees where both were read: 1.527 T at 0.9 V
+  against 1.529 T). With the repaired forces the loop goes from 2.29 T to 9 % in three cycles and then
+  creeps along code 0's flat top: 7.2 % at cycle 4, 3.04 % at cycle 15 (build/force/p1-n8l2). Not the
+  force's: the bench's start code. Code 1 reaches 2.28 T at vctrl = 0 and locks at 1.25 V
+  (model: from 2.2 T on code 1, err15 0.2 %). What-if in copies of the tree with the bench's long = 2
+  start moved to 2.2 T on code 1 (benches/lib/search.ctl and benches/pullin.sp changed in the copies
+  only): the clean loop from 2.193 T reads err15 1.04 % (build/force/p3-n8l2c1), the faulted copy 99.96 %
+  (build/force/f3-n8l2c1).
+- **The hold as a third input of the reset NAND cut the pump's small-signal slope by 10 % (model bench
+  at ff, build/force/model-ff: dQ/de at N = 8 138 against 154 uA in the clean-clone run, bw_mhz 13.1
+  against 15.1; the pump deck alone with this pfd 146 uA, with the committed pfd 162 uA, and with this
+  pfd but a two-input reset NAND 162 uA: build/force/ps-headpfd, ps-a).** Cause: a three-high stack in
+  rst changed how the reset pulse ends (the reset pulse itself grew 5 %: 158 against 151 ps at tt); the
+  mechanism inside the flops was not traced. Fix: the hold joins blank before the reset NAND (blankb =
+  NOR(blank, fh), fh = NAND(sb, hqb)), the reset NAND and its sizes as committed: reset pulse 150.9 ps tt,
+  201.0 ss, 118.6 ff as before; hold_release_ps 316 tt, 414 ss, 254 ff (build/force/pfd4-CORNER).
+- **The cp's boost timer shifted the pump's offset at ff by about -0.55 fC a cycle (model pump deck,
+  committed pfd: Q(0) -0.91 against -0.36 fC; about -3.4 ps of static phase error at 160 uA).** Cause:
+  the timer's NAND(rupb, rdnb) loads the two steering lines by ~2.3 fF each, and their drivers differ (one
+  inverter after the latch for up, two for dn). Not fixed here (time); a minimum NAND, or taking the
+  timer's input where the loads are already matched, is the next step; the spe bench would show it.
+- **Runs on the final cells** (pfd with the hold into blankb and the refd-stopped clear, cp with the
+  boost limit, the proposed top assembly; signoff sim in build/force/wt2, tt): pullin n=8 long=1 err15
+  0.86 % (build/force/p5-n8l1; 12.8 % at cycle 7, 1.3 % at cycle 8, 5.2 % at cycle 11 after the force ends,
+  0.86 % at 15); restart bench restart_margin_ps 695.2, stale_margin_ps 828.7, hold_margin_ps 2666.7,
+  wrong_pulses 0 (build/force/restart-tt2; 698.5 / 825 / 2666 in the clean-clone run). Earlier cells of
+  this session, same benches: n=5 long=1 1.71 and 1.74 % (p2-n5l1, p4-n5l1), n=8 long=2 3.18 % (p2-n8l2),
+  its faulted copy 101.5 % (f2-n8l2).
+- **Final cells, continued:** pullin n=5 long=1 err15 1.75 % (build/force/p5-n5l1; 6.1 % at cycle 12 after
+  the force ends: the margin is small); bench model at ff by signoff sim (build/force/model-ff2, tree
+  build/force/wt2): relock_ns 119.9 (10000 in the clean-clone run), every scenario settled,
+  pullin_failed 0 (1), dQ/de at N = 8 153.2 uA (153.9), bw_mhz 14.92 at N = 8 (15.07); pump unit bench
+  at ff (build/force/pump2-ff): force_boost_ns 4.69 up, 4.79 dn, a held dn 137.8 uA after 10 ns.
+
+## Design failures: the loop gain at tt (lbias's icp legs, the loop-gain block bench; RL-4, bandwidth_typical; session of 2026-12-21, second)
+
+Runs by hand in build/bw/: the model bench (`signoff sim signoff/amrift.toml model`) at tt, ff and ss
+in a copy of commit c9c9b7e with only the new lbias (build/bw/clean; the shared checkout held other
+unfinished pfd and cp changes of the force repair at the time, see the last note), block decks with benches/unit.sh.
+
+- **The model read bandwidth_typical 8.95 MHz at N = 8, tt (beta 0.245 to 0.253, 8.95 to 9.28 MHz over
+  N; the clean-clone sign-off run of commit 37b3ffd).** Cause: the icp legs were sized for beta 0.27 on
+  the loop-gain block bench, which read 11.6 % above the model at the model's lock points (next note).
+  Fix: seven unit leg fingers W 0.84 L 2.01 with the cells' switch finger W 0.5 in place of six W 0.92
+  fingers (icp 1.072 times at tt, 1.060 ss, 1.070 ff; build/bw/ratio). Model after (build/bw/cm-tt,
+  cm-ff): beta 0.263, 0.265, 0.269, 0.272 for N = 8, 7, 6, 5, 9.73 to 10.10 MHz at tt; 16.41 to
+  18.55 MHz at ff (was 15.07 to 16.98; row bandwidth < 20). Block bench after: 0.275, 0.281, 0.285,
+  0.288 (RL-4: 0.27 +- 8 %, at most 0.292; build/bw/lg-new-87, lg-new-65).
+- **The loop-gain block bench read beta 11.6 % above the model at the same lock points (0.2734 against
+  0.2451 at N = 8, tt; build/lead/lg-tt).** Cause, measured at N = 8 (build/bw/exp): the single +-20 ps
+  pair read 3.7 % above the pairs at +-5, +-10 and +-25 ps (0.2735 against 0.2664, 0.2640, 0.2637;
+  cause not isolated); the ideal 10 uA on ibl gave 1.7 % more icp than the bias block does (16.93
+  against 16.65 uA at 0.874 V); vcp carried 3.104 pF against the model's 3.161 pF (the window
+  comparator's input gates), 1.8 %; the line running gave 2.8 % more pump charge than the line idle
+  (0.2735 against 0.2661), which the model's pump deck, with icp a DC sink, does not have; about 1 %
+  is left. Fix: the bench takes ibl and ibc from the bias block, the line's vctrl is the pump's output
+  (lbias's input gate and the comparator's three input gates load it, as in the loop: 3.22 pF), dV/de
+  is the least-squares slope over e = -25, -10, +10, +25 ps, and the lock points and K_dl are the
+  model's (the stale defaults, code 6 at 0.888 V from an old line run, read 0.276 where the model's
+  lock point reads 0.273). It still reads 4.5 to 6 % above the model (N = 8 to 5): the line's running
+  icp, and the pairs at +-10 ps, 3 % above those at +-25 ps; the model's C leaves out lbias's input
+  gate (3.15 against 3.22 pF), which puts the model 2 % the other way.
+- **lbias's icp comment gave k = 6.57 (the drawn width ratio 6 x 0.92 / 0.84); measured against the
+  16-unit replica it was 6.53 with equal drain voltages and 6.34 against I_u at the cells' x.** Cause:
+  the comment was not measured. Fix: the comment gives measured ratios (now 7.00 tt, 6.98 ss, 7.03 ff
+  with equal drains; 6.80, 6.81, 6.81 at x; build/bw/ratio/icpr-*). A single W 0.84 finger drawn
+  alone is no reference at ss and ff: the kit's corner VT shift scales with a device's total W
+  (delvto ~ 0.035*7/w + 0.965 in the kit's models_fet.spice), so seven fingers in one device against one finger
+  alone read 7.00 tt, 7.22 ss, 6.71 ff with the finger's drain at 0.6 V (build/bw/ratio/s06-*).
+- **A model run in the shared checkout failed at ff: "pump: Q(e) does not rise with e at large errors"
+  (Q = +576 fC at e = -2250 ps; build/bw/model-ff).** Cause: not the icp legs; the checkout held
+  the unfinished pfd (force hold latch) and cp edits of the force repair at the time. Fix: the model runs of
+  these notes are from build/bw/clean (commit c9c9b7e plus the new lbias only), where the same ff
+  run passes the pump deck.
+
+### The top assembly's weak input after the force repair (session of 2026-12-21, second)
+
+Runs in build/lead/s5/: signoff sim loop runs in a copy of the working tree of 10:15 (wt: the pfd, cp and
+lbias changes above, and weak = fup OR fdn), and reruns of a loop deck to 125 ns that save the forces and the
+PFD (diag-tt: commit c9c9b7e's cells; diag3: the same with the new lbias only; diag2: wt; diag4: the final
+cells), tt, start = -0.3 (code 7 at 1.318 V).
+
+- **With weak = fup OR fdn the switch's kick grew from 23 to 29 mV and switch_min_pulse fell 2 to 2.7 points**
+  (wt: 36.08 % at tt -0.3, 36.57 % ss +0.3, 42.57 % tt +0.3, against 38.78 / 39.27 / 44.98). Cause
+  (diag2 against diag3): fdn clears on the reference fall at 92.69 ns, lower ~180 ps later (92.87 ns), so the
+  tail of the kick ran at the full pump with boost. Fix (cells/amrift.spice): weak = fup OR fdn OR (weak AND
+  (upper OR lower)), set by the switch's fup/fdn and held while the force it started lasts; a region force
+  that no fup/fdn began never sets it. diag4: kick 20.9 mV (0.8732 -> 0.8523 V), fall after the switch 41.3
+  mV against 42.1 on c9c9b7e's cells.
+- **The lock detector's lower force at the full pump overshoots at ff from -0.3: overshoot_pct 45.0 %**
+  (wt, build/lead/s5/v-ff_n40C_1v89--0.3: cycle errors 30.3, 1.03, 45.0, 18.2, 8.8, 8.3, 3.1, 0.16 %;
+  err15 1.05 %, err45 0.38 %, min_pulse 43.69 %, false_lock 0). The start (0.70 T on code 4 at 1.32 V)
+  lies in the lower region at ff; one period of the force with boost moves vctrl ~0.44 V, and the detector
+  sees the delay a period late, so the line swings from 0.70 T to 1.45 T before the PFD takes over. The
+  weak input's hold does not touch a region force, so the final cells behave the same here. Cause: the
+  force strength that pulls in across lbias's flat floor (0 to ~0.45 V, pullin from vctrl = 0) is too
+  strong where the line's gain is high. Fix: open (a force of about half the pump's current, or an I_u
+  floor with slope so the weak force suffices: design review RL-2); row loop_overshoot pending.
+- **Pull-in on the final cells (signoff sim, tt, build/lead/s5/fin-pullin-*):** n = 8 from 0.609 T on code 11
+  at 1.748 V: err15 0.128 % (7.61 % with the weak force); n = 5 from 0.606 T on code 2: 0.14 %; n = 8 from
+  2.193 T on code 1: 0.727 %.
