@@ -24,49 +24,51 @@ lands in harmonic or stuck lock, with one PFD and one pump.
 
 ## Results
 
-The clean-clone sign-off run of commit 37b3ffd (`.ci/run` with an empty HOME, a swap file, eight
+The clean-clone sign-off run of commit 919350a (`.ci/run` with an empty HOME, a swap file, eight
 sign-off runs at a time on eight cores), read from its run folders
-(`build/signoff/amrift/spec/BENCH/CORNER/`) and its table (`spec/table.md`). Its spec check ended
-OPEN after 5,195 s: every failed item is on the pending list. Three of the four
-planted faults were caught (logic_swreq_same_tick and logic_exits_unmasked fail logic_tests;
-line_no_b3 fails band_overlap at ss, -5.9 %); lockdet_no_force is pending, since its clean row fails
-too (the clean loop from 2.29 T settles at 2 T: pullin_beyond_2t 101.7 %). The run's last line:
-SIGNOFF OPEN (not signed off), after 111 min 42 s (589 CPU-min; another part's two ngspice runs
-shared the cores for about an hour of it).
+(`build/signoff/amrift/spec/BENCH/CORNER/`) and its table (`spec/table.md`). Its spec check passed 27 of
+45 items after 3,143 s; three of the four planted faults were caught (logic_swreq_same_tick and logic_exits_unmasked fail logic_tests; line_no_b3 fails band_overlap at ss, -5.9 %); lockdet_no_force is pending: its faulted copy settles at 2 T (98.93 %), but the clean row fails too (pullin_beyond_2t, 3.11 %). The run's last line: SIGNOFF FAIL (not signed off), after 73 min 47 s (434 CPU-min), because period_error at ff (99.31 ps) was not yet on the pending list.
+Since that run only the docs and `signoff/pending` changed: the pending list is now true to it (every
+item that failed is listed, and every listed item failed), so a run with the same figures ends SIGNOFF
+OPEN (checked against the run's report.json; not rerun).
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
-| factors_lock: factors missed (0) | **1** | 0 | **1** |
-| band_fast: fastest stage (<= 590 ps) | 380.2 | 468.1 | 323.4 |
+| factors_lock: factors missed (0) | **1** | 0 | **2** |
+| band_fast: fastest stage (<= 590 ps) | 380.2 | 468.1 | 322.6 |
 | band_slow: slowest stage (>= 1060 ps) | 1312.0 | 1276.5 | 1245.7 |
-| band_overlap (>= 10 %) | 88.2 | 85.3 | 89.4 |
-| tap_spacing: worst of 30 samples (<= 35 ps) | **127.0** (29 of 30 miss) | **148.6** (30 of 30) | not asked |
-| static_phase_error (<= 50 ps) | 16.7 | 22.9 | 12.4 |
-| lock_typical, switch_lock: err15 from +0.3 / -0.3 (<= 2 %) | 0.25 / **(0.52), start stopped** | 0.95 / **(3.83), start stopped** | 0.93 / 1.07 |
-| switch_relock: err45 from +0.3 / -0.3 (<= 2 %) | 0.30 / (0.22) | 0.006 / (0.006) | 0.79 / 0.16 |
-| switch_min_pulse from +0.3 / -0.3 (>= 40 %) | 44.98 / (46.04) | **39.27** / (45.27) | 43.74 / 44.04 |
-| switch_false_lock (0) | 0 / (0) | 0 / (0) | 0 / 0 |
-| period_error: pp over 80 periods (<= 90 ps) | 74.15 | 9.17 | 54.8 |
-| power at 800 MHz (<= 16 mW, tt) | 6.19 | | |
-| duty_cycle (48 to 52 %, stretch, tt) | 49.73 | | |
-| bandwidth, N = 8 / 7 / 6 / 5 (<= 20 MHz) | 8.95 / 9.01 / 9.17 / 9.28 | 5.72 / 6.09 / 6.49 / 6.81 | 15.07 / 16.37 / 16.97 / 16.98 |
-| bandwidth_typical (9 to 11 MHz, tt) | **8.95** at N = 8 | | |
+| band_overlap (>= 10 %) | 88.2 | 85.3 | 89.9 |
+| tap_spacing: worst of 30 samples (<= 35 ps) | **127.0** (29 of 30 miss) | **148.5** (30 of 30) | not asked |
+| static_phase_error (<= 50 ps) | 9.3 | 16.9 | 6.36 |
+| lock_typical, switch_lock: err15 from +0.3 / -0.3 (<= 2 %) | 0.26 / 0.51 | 0.81 / **stopped** (4.02) | 0.51 / 1.66 |
+| switch_relock: err45 from +0.3 / -0.3 (<= 2 %) | 0.32 / 0.03 | 0.20 / (0.33) | 0.23 / 0.55 |
+| switch_min_pulse from +0.3 / -0.3 (>= 40 %) | 44.17 / 40.01 | **39.46** / (29.52) | 43.86 / 43.60 |
+| switch_false_lock (0) | 0 / 0 | 0 / (0) | 0 / 0 |
+| loop start (code, delay) from +0.3 / -0.3 | 6, 1.2985 T / 7, 0.6995 T | 8, 1.2954 T / 15, **0.7145 T** | 4, 1.2957 T / 4, 0.7045 T |
+| period_error: pp over 80 periods (<= 90 ps) | 58.66 | 9.64 | **99.31** |
+| power at 800 MHz (<= 16 mW, tt) | 6.24 | | |
+| duty_cycle (48 to 52 %, stretch, tt) | 49.83 | | |
+| bandwidth, N = 8 / 7 / 6 / 5 (<= 20 MHz) | 9.76 / 9.83 / 10.02 / 10.15 | 6.11 / 6.53 / 6.96 / 7.32 | 16.25 / 17.62 / 18.32 / 18.32 |
+| bandwidth_typical (9 to 11 MHz, tt) | 9.76 to 10.15 | | |
 | band_search: failed stage counts (0) | **1** | **1** | **1** |
-| relock_time (<= 200 ns) | 139.9 | 159.9 | **not settled** |
-| random_jitter (<= 10 ps, stretch 7) | 6.83 | 6.16 | 6.57 |
-| model_match (<= 20 %) | 3.17 | 5.61 | 6.66 |
+| relock_time (<= 200 ns) | 129.9 | 149.9 | 124.9 |
+| random_jitter (<= 10 ps, stretch 7) | 6.82 | 6.12 | 6.57 |
+| model_match (<= 20 %) | 2.57 | 6.30 | 11.67 |
 | logic_tests: failed (0) | 0 of 24 | | |
 | flow_setup, flow_hold, flow_violations | **not built** (issue "The logic's OpenROAD flow") | | |
 
-Figures in parentheses come from a run that stopped with an error: the start = -0.3 runs at tt and
-ss, where the search on the line alone finds no vctrl that gives 0.7 T with the band search's code
-(0.713 T at tt, 0.800 T at ss, with vctrl at VDD). The tt run went on from there, and its own cycle-0
-true delay read 0.704 T; sign-off counts every row of a stopped run as unmeasured (pending
-lock_typical). tap_spacing: 59 of the 60 samples miss, from 31.9 to 148.6 ps. Unmet rows, with their reasons and the
-attempts so far, are in `signoff/pending`. The project's own rows (switch window, restart, loop
-start and overshoot, line, pull-in) are in the run's table; of them, the pull-in rows, the lock
-detector's region order at ss, the line's floor at tt and ss and the systematic tap spacing miss
-(pending).
+lock_typical (the typical corner, both starts) is met on the true delay. Figures in parentheses come
+from the run that stopped with an error: the start = -0.3 run at ss, where no code gives 0.7 T (code
+15 at the rail reads 0.7145 T); sign-off counts every row of a stopped run as unmeasured. A start that
+the band search's code cannot reach is now sought on the code that reaches it (tt: code 7, ff: the band
+code 4 reaches it). The project's own rows: loop_overshoot misses at tt from -0.3 (29.1 %: the lock
+detector's lower force, now on the full pump, swings the line to 1.29 T before the PFD takes over);
+the pull-in rows miss from vctrl = 0 at N = 8 (59.6 %) and from 2.2 T (3.11 %), because the top
+assembly's new hold of the pump's weak input came up set at the operating point in those runs
+(`signoff/pending`, pullin_lock; the fix is kept in `doc/attempts/weak-hold-reset.patch`); the other
+three pull-in runs meet (0.15, 0.51, 1.20 %); the switch window, restart and line rows are met except
+the lock detector's region order at ss, the line's floor at tt and ss and the systematic tap spacing.
+Unmet rows, with their reasons and the attempts so far, are in `signoff/pending`.
 
 ## Datasheet
 
@@ -125,7 +127,7 @@ architecture's budget:
 
 | bench | runs in CI | CPU a run | budget |
 |---|---|---|---|
-| loop | 3 corners x 2 starts | 1457 to 1531 s tt, 1275 to 1558 s ss, 2142 s ff (build/loopbench/s3, s3f), of which the search on the line alone 224 s at tt before this session's cut to 15 edges (~150 to 180 s, build/cost-loop/t) | 15 min a run at tt (RL-6; pending) |
+| loop | 3 corners x 2 starts | 1078 to 1103 s tt, 1028 to 1034 s ss, 1516 to 1637 s ff (the clean-clone run of commit 919350a, eight runs at a time), of which the search on the line alone 140 to 218 s (13 to 21 edges) | 15 min a run at tt (RL-6; pending) |
 | pullin | 5 at tt, and the fault's run | 586 s (N = 8, long = 0, build/cost-loop/after-pullin-n8l0; 691 s before) | 8 min |
 | period | 3 corners | 716 s tt, 1213 s ff (build/cost-loop/before-period-*), 779 s ss | 8 min |
 | switchwin | 3 corners | 444 / 460 / 533 s (tt / ss / ff, build/cost-sw/sw_new_*; 970 and 1066 s at tt and ff at the old 10 ps step) | none set |
@@ -144,8 +146,8 @@ over 30 s, build/lead). `.ci/run` therefore adds a 16 GB swap file where it can 
 and the test command runs as many sign-off runs at a time as there are cores and memory with swap
 holds at 3.6 GB a run (`tools/jobs.sh`: 8 on this machine with the swap file, 6 without).
 
-CI: that clean-clone run took 111 min 42 s: the spec check 86.6 min (the six whole-loop runs 29 to
-49 min each from minute 18; period and compare at ff 28 min), then the planted faults 24.4 min
-(signoff gives each of the four faults an equal share of the eight runs, so the line fault's three
-corners run two and then one). An estimated ten minutes of it were the other part's runs; the 75 minutes
-asked is not met (pending rl6-bench-time).
+CI: the clean-clone run of commit 919350a took 73 min 47 s on eight cores (434 CPU-min of user time; nothing else ran on
+the machine but two of this session's pull-in runs in its last four minutes): the spec check 52.4 min, then the planted faults 20.1 min. The whole-loop runs took 17 to
+18 CPU-min at tt and ss and 25 to 27 at ff (run_cpu_s, 1028 to 1637 s), against RL-6's 15 (pending
+rl6-bench-time). The run of commit 37b3ffd took 111 min 42 s, with another part's runs sharing the
+cores for about an hour.

@@ -49,38 +49,39 @@ are covered only by block benches (bias, refrx, wincmp; the line's slow end in
 
 ## Characteristics
 
-Schematic figures at the three corners, from the clean-clone sign-off run of commit 37b3ffd (its run
+Schematic figures at the three corners, from the clean-clone sign-off run of commit 919350a (its run
 folders `build/signoff/amrift/spec/BENCH/CORNER/` and its table; the README's results give the same
-run). Figures in parentheses come from a run that stopped with an error (the start = -0.3 runs at tt
-and ss, whose start is out of the line's reach: pending lock_typical).
+run). Figures in parentheses come from a run that stopped with an error (the start = -0.3 run at ss,
+whose 0.7 T start no code reaches: pending switch_lock).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| factors_lock: factors missed | 0 | 1 | 0 | 1 | unmet |
+| factors_lock: factors missed | 0 | 1 | 0 | 2 | unmet |
 | band_fast: fastest stage (ps) | <= 590 | 380 | 468 | 323 | met |
 | band_slow: slowest stage (ps) | >= 1060 | 1312 | 1277 | 1246 | met |
-| band_overlap (%) | >= 10 | 88.2 | 85.3 | 89.4 | met |
-| tap_spacing, worst of 30 samples (ps) | <= 35 | 127.0 | 148.6 | (not asked) | unmet |
-| static_phase_error (ps) | <= 50 | 16.7 | 22.9 | 12.4 | met |
-| lock_typical, switch_lock: err15 from +0.3 / -0.3 (%) | <= 2 | 0.25 / (0.52) | 0.95 / (3.83) | 0.93 / 1.07 | the -0.3 start out of reach at tt and ss |
-| switch_relock: err45 from +0.3 / -0.3 (%) | <= 2 | 0.30 / (0.22) | 0.006 / (0.006) | 0.79 / 0.16 | as above |
-| switch_min_pulse from +0.3 / -0.3 (%) | >= 40 | 44.98 / (46.04) | 39.27 / (45.27) | 43.74 / 44.04 | unmet at ss |
-| switch_false_lock | 0 | 0 / (0) | 0 / (0) | 0 / 0 | met where measured |
-| period_error: pp over 80 periods (ps) | <= 90 | 74.15 | 9.17 | 54.8 | met |
-| power at 800 MHz into 100 fF (mW) | <= 16 (tt) | 6.19 | | | met |
-| duty_cycle (%, stretch) | 48 to 52 (tt) | 49.73 | | | met |
-| bandwidth, N = 8 / 7 / 6 / 5 (MHz) | <= 20 | 8.95 / 9.01 / 9.17 / 9.28 | 5.72 / 6.09 / 6.49 / 6.81 | 15.07 / 16.37 / 16.97 / 16.98 | met |
-| bandwidth_typical (MHz) | 9 to 11 (tt) | 8.95 at N = 8 | | | unmet by 0.05 |
+| band_overlap (%) | >= 10 | 88.2 | 85.3 | 89.9 | met |
+| tap_spacing, worst of 30 samples (ps) | <= 35 | 127.0 | 148.5 | (not asked) | unmet |
+| static_phase_error (ps) | <= 50 | 9.3 | 16.9 | 6.36 | met |
+| lock_typical, switch_lock: err15 from +0.3 / -0.3 (%) | <= 2 | 0.26 / 0.51 | 0.81 / (4.02) | 0.51 / 1.66 | met at tt; the -0.3 start out of reach at ss |
+| switch_relock: err45 from +0.3 / -0.3 (%) | <= 2 | 0.32 / 0.03 | 0.20 / (0.33) | 0.23 / 0.55 | met where measured |
+| switch_min_pulse from +0.3 / -0.3 (%) | >= 40 | 44.17 / 40.01 | 39.46 / (29.52) | 43.86 / 43.60 | unmet at ss |
+| switch_false_lock | 0 | 0 / 0 | 0 / (0) | 0 / 0 | met where measured |
+| period_error: pp over 80 periods (ps) | <= 90 | 58.66 | 9.64 | 99.31 | unmet at ff |
+| power at 800 MHz into 100 fF (mW) | <= 16 (tt) | 6.24 | | | met |
+| duty_cycle (%, stretch) | 48 to 52 (tt) | 49.83 | | | met |
+| bandwidth, N = 8 / 7 / 6 / 5 (MHz) | <= 20 | 9.76 / 9.83 / 10.02 / 10.15 | 6.11 / 6.53 / 6.96 / 7.32 | 16.25 / 17.62 / 18.32 / 18.32 | met |
+| bandwidth_typical (MHz) | 9 to 11 (tt) | 9.76 to 10.15 | | | met |
 | band_search: failed stage counts | 0 | 1 | 1 | 1 | unmet (N = 5) |
-| relock_time, worst of 56 (ns) | <= 200 | 139.9 | 159.9 | unsettled | unmet at ff |
-| random_jitter, 800 MHz (ps rms) | <= 10 (stretch 7) | 6.83 | 6.16 | 6.57 | met |
-| model_match (%) | <= 20 | 3.17 | 5.61 | 6.66 | met |
+| relock_time, worst of 56 (ns) | <= 200 | 129.9 | 149.9 | 124.9 | met |
+| random_jitter, 800 MHz (ps rms) | <= 10 (stretch 7) | 6.82 | 6.12 | 6.57 | met |
+| model_match (%) | <= 20 | 2.57 | 6.30 | 11.67 | met |
 | logic_tests: failed | 0 | 0 of 24 | | | met |
 | flow_setup, flow_hold, flow_violations | | | | | not built |
 
 Block figures (schematic): line power 4.70 mW at tt (lbias's followers; `benches/unit/line_bias.sp`),
-whole IP 6.19 mW at factor 4 (period bench, the sign-off run above); loop-gain beta 0.271 to 0.276 at tt over N
-(`benches/unit/line_gain.sp`); restart margins of the retime 499 ps or more (bench restart).
+whole IP 6.24 mW at factor 4 (period bench, the sign-off run above); loop-gain beta 0.275 to 0.288 at tt
+over N (`benches/unit/line_gain.sp`, build/bw/lg-new-*); restart margins of the retime 495 ps or more
+(bench restart, the sign-off run above).
 
 ## Tuning curves
 

@@ -1549,3 +1549,21 @@ cells), tt, start = -0.3 (code 7 at 1.318 V).
 - **Pull-in on the final cells (signoff sim, tt, build/lead/s5/fin-pullin-*):** n = 8 from 0.609 T on code 11
   at 1.748 V: err15 0.128 % (7.61 % with the weak force); n = 5 from 0.606 T on code 2: 0.14 %; n = 8 from
   2.193 T on code 1: 0.727 %.
+- **The weak hold has two DC states when a force is on at the operating point** (the clean-clone sign-off run
+  of commit 919350a, pullin at tt): from vctrl = 0 at N = 8 (1.64 T) the error stayed at 59.5 to 60.3 % for
+  all 15 cycles, and from 2.19 T on code 1 it fell only from 112 to 3.1 % (with weak = fup OR fdn, 0.86 and
+  0.73 %: build/force/p5-n8l1, build/lead/s5/fin-pullin-n8-l2). Cause: with upper or lower high at DC, fn = 0
+  and the pair weakb = NOR3(fup, fdn, h), h = NOR2(weakb, fn) is a latch with no input; the operating point
+  took weak = 1, and the region force ran at I_cp/4. The note above ("one state") held only with no force
+  at DC. Fix (not in the product: no clean-clone run of it could be made in the session): h = NOR3(weakb,
+  fn, not retime_rn), so the hold starts cleared in the logic's reset (doc/attempts/weak-hold-reset.patch).
+- **loop_overshoot's figure hides a swing that passes 2 % between two cycles** (same run, ff from -0.3:
+  cycle errors 30.4, 4.2, 54.6, 25.4, 6.4, 7.2, 4.0, 0.8 %): the row counts from the first cycle under 2 %
+  (RL-5's definition), and the line went from 0.70 T to 1.55 T without a cycle under 2 % on the way, so it
+  reads 1.66 %. At tt the same swing passed a cycle at 1.6 % and reads 29.1 %. Not changed here (the
+  figure is the review's); the pending row names both.
+- **period_error at ff: 99.31 ps against 54.8 in the run of commit 37b3ffd** (same run): the ff loop's cycle
+  errors over the window run 0.05 to 0.76 % (0.03 to 0.61 % before): the loop rings on at lock (RL-5), now
+  with 7 % more pump gain (16.3 to 18.3 MHz at ff). The pp figure of a ringing loop moves with any change
+  (66.2 ps from a start 0.7 % off in an earlier run, the design failures of the whole-loop benches). Fix:
+  open (the bias lines' lag, rl5-bias-settle).
