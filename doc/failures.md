@@ -1557,6 +1557,9 @@ cells), tt, start = -0.3 (code 7 at 1.318 V).
   took weak = 1, and the region force ran at I_cp/4. The note above ("one state") held only with no force
   at DC. Fix (not in the product: no clean-clone run of it could be made in the session): h = NOR3(weakb,
   fn, not retime_rn), so the hold starts cleared in the logic's reset (doc/attempts/weak-hold-reset.patch).
+  In a copy of the tree with it (build/lead/s5/wt5, signoff sim pullin at tt): from vctrl = 0 at N = 8
+  err15 1.02 % (build/lead/s5/wr-pullin-n8-l1), from 2.19 T on code 1 1.04 % (wr-pullin-n8-l2); the loop,
+  period and other benches were not run with it.
 - **loop_overshoot's figure hides a swing that passes 2 % between two cycles** (same run, ff from -0.3:
   cycle errors 30.4, 4.2, 54.6, 25.4, 6.4, 7.2, 4.0, 0.8 %): the row counts from the first cycle under 2 %
   (RL-5's definition), and the line went from 0.70 T to 1.55 T without a cycle under 2 % on the way, so it
