@@ -1570,3 +1570,13 @@ cells), tt, start = -0.3 (code 7 at 1.318 V).
   with 7 % more pump gain (16.3 to 18.3 MHz at ff). The pp figure of a ringing loop moves with any change
   (66.2 ps from a start 0.7 % off in an earlier run, the design failures of the whole-loop benches). Fix:
   open (the bias lines' lag, rl5-bias-settle).
+- **More runs in that copy (the weak hold cleared in reset; build/lead/s5/wr-*, signoff sim, one core each):**
+  loop tt -0.3 err15 0.49, err45 0.096, min_pulse 38.76 %, false_lock 0, overshoot_pct 0.49 % over a swing
+  to 37.6 % at cycle 2 (cycle 1 read 6.5 %, so the row's figure starts after it); loop ff -0.3 err15 0.89,
+  err45 0.23, min_pulse 43.33, overshoot_pct 1.62 % over a swing to 62.0 % at cycle 2; loop ss +0.3 err15
+  0.93, err45 0.19, overshoot 1.995, min_pulse 38.85 %; period ff pp_err 80.8 ps (99.31 in the clean-clone
+  run of commit 919350a); pullin n = 5 from vctrl = 0 0.81 %. The circuit there differs from 919350a only in
+  the hold's reset (four devices), yet min_pulse at ss +0.3 moved 39.46 -> 38.85 %, overshoot 1.71 -> 1.995 %
+  and period at ff 99.3 -> 80.8 ps: these figures of a loop that rings after a disturbance move by that
+  much with any small change, so a margin under ~1 point (min_pulse, overshoot) or ~20 ps (period at ff) is
+  not a margin.
