@@ -17,11 +17,17 @@ $(VENV)/.done: tools/setup.sh tools/requirements.txt
 setup: $(VENV)/.done
 
 # The main job: the whole transistor loop at typical from both starts (row lock_typical), and the
-# plot of the lock transient in doc/.
+# plot of the lock transient in doc/. Every row of the loop bench is printed with its verdict, and the
+# plot is drawn, whatever the verdicts; the job fails only when the run gives no figures (a simulation
+# failed) or lock_typical is not met from both starts.
 lock: setup
 	mkdir -p build
-	signoff sim $(CONFIG) loop --corner $(TT) | tee build/lock.out
+	signoff sim $(CONFIG) loop --corner $(TT) > build/lock.out 2>&1; echo "signoff sim exit status $$?" >> build/lock.out
+	cat build/lock.out
 	$(PY) model/plot_lock.py build/signoff/amrift.sim.loop/spec/loop doc/lock_transient.png
+	@met=$$(grep -c '^row lock_typical, met' build/lock.out); \
+	 if [ "$$met" -ne 2 ]; then echo "make lock: lock_typical met from $$met of the 2 starts"; exit 1; fi; \
+	 echo "make lock: lock_typical met from both starts"
 
 # The sign-off run; SIGNOFF OPEN (all that failed is pending) exits 0, FAIL and ERROR do not.
 # As many runs at a time as cores, and no more than memory holds (tools/jobs.sh: a whole-loop run holds

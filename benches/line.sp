@@ -73,7 +73,16 @@ Amrift line bench: band tuning curves, lock points, factor periods and lock-dete
 *    (fast_x125_margin_ps = 590 - it); slow_margin_ps = slowest_ps - 1060; slow_x125_ps; and the
 *    architecture's schematic budget: fast_budget_margin_ps = 470 - fastest_ps (binding at ss),
 *    slow_budget_margin_ps = slowest_ps - 1170 (binding at ff).
-* 6. line_cpu_s and line_wall_s: the run's CPU and wall seconds (the bench saves only the nodes its
+* 6. lbias's law and power (RL-9), on the second instance: one operating point at each of vctrl 0, 0.08,
+*    0.12, 0.48, 0.50, 0.52, 0.88 and 0.92 VDD before the transients (DC: exact, and cheaper than a DC sweep,
+*    which the whole deck solves by gmin stepping at every point): icp through
+*    the pump's diode (i(Vim2)); I_u = icp/kicp (kicp: lbias's icp leg in the cells' leg units).
+*    iu_slope_10_ua_v, iu_slope_50_ua_v, iu_slope_90_ua_v: dI_u/dvctrl at 0.1, 0.5 and 0.9 VDD (central
+*    difference over +-0.02 VDD); iu_slope_end_ratio: the lesser end over the
+*    middle (it does not depend on kicp); iu_0_ua, iu_50_ua: I_u at vctrl 0 and VDD/2, iu_floor_ratio their
+*    ratio; lbias_power_mw: VDD times the second instance's supply current at vctrl = VDD/2 (its ibl copy
+*    included, the pump's diode on its own supply not).
+* 7. line_cpu_s and line_wall_s: the run's CPU and wall seconds (the bench saves only the nodes its
 *    measures read).
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/lbias.spice
@@ -98,6 +107,21 @@ Vddp vddp 0 {vdd}
 Vim vddp pdd 0
 XMpd pdr icp pdd pdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4
 XMpdr icp vss pdr pdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.71
+* lbias alone, for its law and its power: a second instance on its own supply Vddl, its ibl a copy of the
+* bias block's current into the line's lbias (Fibl, through Vibl's meter), its vctrl on Vc2, its icp into
+* a copy of the pump's icp diode on its own meter Vim2, as in the loop. vn2 and vp2 carry the order of the
+* line's gate load (ten cells' legs, ~2 and ~1 pF) so that the replica loops work as on the line; gates draw
+* no DC current, so at DC this instance draws what lbias draws in the line
+Vddl vddl 0 {vdd}
+Fibl ibl2 0 Vibl 1
+Vc2 vc2 0 pwl(0 0.9 1 0.9)
+XLb2 vc2 ibl2 vn2 vp2 icp2 vddl vss lbias
+Cn2 vn2 0 2p
+Cp2 vp2 0 1p
+Vddp2 vddp2 0 {vdd}
+Vim2 vddp2 pdd2 0
+XMpd2 pdr2 icp2 pdd2 pdd2 sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4
+XMpdr2 icp2 vss pdr2 pdd2 sky130_fd_pr__pfet_01v8 L=0.15 W=1.71
 * stimulus: every source is a PWL that the control section writes before each transient
 Vc vctrl 0 pwl(0 0.9 1 0.9)
 Vin in 0 pwl(0 0 1 0)
@@ -141,7 +165,7 @@ XMrp vdd t4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
 
 .control
 * only what the measures read
-save x1.c0 t1 t2 t3 t4 t5 t6 t7 t8 fb refd clk upper lower xld.rd xld.t2d xld.q2 xld.q2d xld.q3 xld.q4 xld.q6 vibl#branch vim#branch
+save x1.c0 t1 t2 t3 t4 t5 t6 t7 t8 fb refd clk upper lower xld.rd xld.t2d xld.q2 xld.q2d xld.q3 xld.q4 xld.q6 vibl#branch vim#branch vim2#branch vddl#branch
 * ================================================================ settings
 let vd = @vdd[dc]
 let half = vd/2
@@ -172,6 +196,50 @@ set srcs = ( vc vb0 vb1 vb2 vb3 vs5 vs6 vs7 vs8 ve1 ve2 ve3 ve4 ve5 ve6 ve7 ve8 
 * the detector's flop clocks and bits: q2 q2d q3 q4 q6
 set fck = ( t2 xld.t2d t3 t4 t6 )
 set fq = ( xld.q2 xld.q2d xld.q3 xld.q4 xld.q6 )
+* ---------------------------------------------------------------- lbias's law and power (part 6)
+* lbias's icp leg in the cells' leg units: k = icp/I_u (lbias's own table; the slope ratio does not use it)
+let kicp = 7
+* vctrl levels of the second instance (shares of VDD): one operating point each (the line's own sources at
+* their first values), before the transients
+let lbf = vector(8)
+let lbf[0] = 0
+let lbf[1] = 0.08
+let lbf[2] = 0.12
+let lbf[3] = 0.48
+let lbf[4] = 0.5
+let lbf[5] = 0.52
+let lbf[6] = 0.88
+let lbf[7] = 0.92
+let lbi = vector(8)
+let lbres = vector(7)
+let k = 0
+while k < 8
+  let x = lbf[k]*vd
+  alter @vc2[pwl] = [ 0 $&x 1 $&x ]
+  op
+  let icpa = i(vim2)
+  if icpa <= 0
+    echo "ERROR: no icp through the pump's diode from lbias alone at vctrl $&x V"
+    quit 1
+  end
+  let lbi[k] = icpa/kicp
+  if k = 4
+    let lbres[6] = -vd*i(vddl)
+  end
+  destroy all
+  let k = k + 1
+end
+let lbres[0] = (lbi[2] - lbi[1])/(0.04*vd)
+let lbres[1] = (lbi[5] - lbi[3])/(0.04*vd)
+let lbres[2] = (lbi[7] - lbi[6])/(0.04*vd)
+let x = lbres[0]
+if lbres[2] < x
+  let x = lbres[2]
+end
+let lbres[3] = x/lbres[1]
+let lbres[4] = lbi[0]
+let lbres[5] = lbi[4]
+alter @vc2[pwl] = [ 0 $half 1 $half ]
 * ---------------------------------------------------------------- vectors kept over every run
 let lev = 0*vector(nlev)
 let sst = 0*vector(64)
@@ -1504,6 +1572,22 @@ let x = hh0*1e12
 echo "ld_rd_high_less_duty_ps = $&x"
 let x = d2m*1e12
 echo "ld_t2d_ps = $&x"
+let x = lbres[0]*1e6
+echo "iu_slope_10_ua_v = $&x"
+let x = lbres[1]*1e6
+echo "iu_slope_50_ua_v = $&x"
+let x = lbres[2]*1e6
+echo "iu_slope_90_ua_v = $&x"
+let x = lbres[3]
+echo "iu_slope_end_ratio = $&x"
+let x = lbres[4]*1e6
+echo "iu_0_ua = $&x"
+let x = lbres[5]*1e6
+echo "iu_50_ua = $&x"
+let x = lbres[4]/lbres[5]
+echo "iu_floor_ratio = $&x"
+let x = lbres[6]*1e3
+echo "lbias_power_mw = $&x"
 shell sh $ROOT/benches/lib/cputime.sh line
 quit 0
 .endc

@@ -12,8 +12,9 @@ Amrift loop bench: the whole transistor loop, started at (1 + start)*T, factor s
 * 2. The run (benches/lib/loopnet.inc): the codes and the start vctrl are altered into its sources
 *    (benches/lib/setcodes.ctl); one operating point of the whole loop, one transient. Factor (mask ea, N = na,
 *    code ca) applied on cycle 0 (edge 2) with vctrl held, released 0.5 ns later; the factor (mask eb, N = nb,
-*    code cb) requested at cycle 15's tick and applied on cycle 16; run to cycle 45's edge plus 3 T, so an
-*    edge that a line at 2 T delays is still timed.
+*    code cb) requested at cycle 15's tick and applied on cycle 16; run to cycle 45's edge plus 1.5 T, and on
+*    to plus 3 T where cycle 45's edge has not reached fb by then, so an edge that a line at 2 T delays is
+*    still timed.
 * The true delay (design review RL-1): each cycle's edge is followed through the line (benches/lib/follow.ctl):
 * refd's rise after the cycle's reference edge, the first t1 rise after it, each t_k after t_(k-1), up to the N
 * it travels (na up to cycle 15, nb from cycle 16, whose edge leaves cell 0 after the band and sel move), then
@@ -44,6 +45,8 @@ Amrift loop bench: the whole transistor loop, started at (1 + start)*T, factor s
 
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/lib/loopnet.inc
+* the delay cell's leg table, for the search (benches/lib/search.ctl)
+.include $ROOT/benches/lib/legs.inc
 * KLU: several times faster than the default solver here on this many devices. bypass is not used: it let the
 * whole loop's operating point settle on a wrong state, and moved vctrl by 0.8 V within 60 ns (doc/failures.md).
 .options method=trap klu
@@ -76,9 +79,27 @@ set sc_vdd = "$&cs_vdd"
 .include $ROOT/benches/lib/setcodes.ctl
 let x = (2 + cs_csw + 30)*T + 3*T
 set tstop = "$&x"
+let x = (2 + cs_csw + 30)*T + 1.5*T
+set tchk = "$&x"
 * only the nodes the measures and files below read are kept
 save xdut.refd xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 xdut.fb vctrl clk_out xdut.cout xdut.qe1 xdut.qs8 xdut.qb0 xdut.blank xdut.dn
+stop when time = $tchk
 tran 10p $tstop 0 25p
+* cycle 45's edge through the line by 1.5 T after its reference edge (quiet: not yet through reads 2): the run
+* ends there, every figure's edges being in; else it goes on to the 3 T end, so a line at 2 T is still timed
+let x = (2 + cs_csw + 30)*T
+set fo_t0 = "$&x"
+set fo_n = "$&cs_nb"
+set fo_vh = "$&vhalf"
+set fo_tend = "$tchk"
+set fo_quiet = 1
+.include $ROOT/benches/lib/follow.ctl
+if const.fo_bad = 0
+  set tstop = "$tchk"
+  echo "note: cycle 45's edge came through by 1.5 T after its reference edge: the run ends there"
+else
+  resume
+end
 wrdata lock.txt v(vctrl)
 * the switch's waveforms, for a look at a short half-period (the run folder only)
 wrdata switch.txt v(clk_out) v(xdut.cout) v(xdut.t1) v(xdut.t2) v(xdut.t4) v(xdut.t5) v(xdut.t8) v(xdut.qe1) v(xdut.qs8) v(xdut.qb0) v(xdut.blank)

@@ -1,31 +1,38 @@
 Amrift period bench: the whole transistor loop locked at factor 4, period error, power and duty of 80 periods
 * Amrift specification, "How each row is checked": rows period_error (period.pp_err_ps), power
-* (period.power_mw, tt) and duty_cycle (period.duty_pct, stretch, tt). No mismatch.
+* (period.power_mw, tt) and duty_cycle (period.duty_pct, stretch, tt); the project's own row lock_quiet
+* (period.lock_err_max_pct, design review RL-13). No mismatch.
 * 1. Search, on the line alone (benches/lib/mksearch.sh, search.ctl, at a 25 ps step): the band search for N = 8
 *    at vctrl = VDD/2, then, if that delay is over 1 % of T from T, vctrl for an 8-stage delay of T (the lock
 *    point) within 1 % of T (else the run fails).
 * 2. The run (benches/lib/loopnet.inc): factor 4 (N = 8, every tap) applied on cycle 0 with vctrl held at the
-*    lock point, released 0.5 ns later, no switch; the loop settles for nset cycles (its start error is within
-*    1 %: it only has to take that up and the restart after the capture), then the 80 output periods that follow
-*    cycle nset's reference edge are timed.
+*    lock point, released 0.5 ns later, no switch; the loop settles for nset = 15 cycles (its start error is
+*    within 1 %: it takes that up, the restart after the capture, and the step's own wander of a start made
+*    on the line alone; design review RL-13 asks at least 15), then the 80 output periods that follow cycle
+*    nset's reference edge are timed.
 * Output = clk_out, the output buffer into the 100 fF clock-tree root, at VDD/2.
 * Figures: pp_err_ps (max - min of the 80 rise-to-rise periods); duty_pct (mean high time over mean period,
 * both over those 80 periods); power_mw (mean supply current from the one supply, times VDD, from the first
 * to the 81st rising edge: the whole loop, the output buffer and its 100 fF included); period_mean_ps;
 * cycle_err_pct_K (K = 0 .. the last cycle in the window: the true delay, so the loop is seen locked);
-* lock_err_max_pct (the largest of those from cycle nset on); the search's figures; run time.
-* Step: the run's largest step is tmx (default 25 ps, the kit notes' 50 steps a cycle at 800 MHz). At 25 ps the
-* line's delay moves by +-4 ps from edge to edge with no cause but the step (line alone, tt, code 9 at VDD/2:
-* 0.9647 T +- 0.0009 at 25 ps, 0.97056 T constant to 1e-5 at 10 ps), and the period error carries that; tmx=10p
-* (benches/unit.sh ... tmx=10p) removes it for about 2.2 times the CPU time.
+* lock_err_max_pct (the largest of those from cycle nset to the window's last: every cycle whose edge is in
+* the window, a quiet lock holds it under 0.3 %); the search's figures; run time.
+* Step: the run's largest step is tmx = 10 ps throughout, settle cycles included (the kit notes' 200 steps a
+* cycle at 800 MHz, for jitter). At 25 ps the line's delay moves by +-4 ps from edge to edge with no cause
+* but the step (line alone, tt, code 9 at VDD/2: 0.9647 T +- 0.0009 at 25 ps, 0.97056 T constant to 1e-5 at
+* 10 ps), and the period error carries that. ngspice keeps a transient's largest step from its tran line:
+* a resume after a stop runs on at the same step, and a second tran starts again from time 0, so the
+* settle cycles cannot run at a coarser step in the same circuit and timing.
 .include $ROOT/cells/amrift.spice
 
-.param T=5n csw=1000 nset=4 nper=80 tmx=25p
+.param T=5n csw=1000 nset=15 nper=80 tmx=10p
 .param na=8 nb=8 ea=255 eb=255
 .csparam cs_vdd={vdd} cs_T={T} cs_nset={nset} cs_nper={nper} cs_tmx={tmx}
 
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/lib/loopnet.inc
+* the delay cell's leg table, for the search (benches/lib/search.ctl)
+.include $ROOT/benches/lib/legs.inc
 * KLU, no bypass (see benches/loop.sp)
 .options method=trap klu
 

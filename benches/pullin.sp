@@ -35,6 +35,8 @@ Amrift pull-in bench: the whole transistor loop, no switch, 15 cycles from the l
 
 Vdd vdd 0 {vdd}
 .include $ROOT/benches/lib/loopnet.inc
+* the delay cell's leg table, for the search (benches/lib/search.ctl)
+.include $ROOT/benches/lib/legs.inc
 * KLU, no bypass (see benches/loop.sp)
 .options method=trap klu
 

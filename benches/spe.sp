@@ -13,8 +13,8 @@ Amrift spe bench: static phase error, every N at the window's low, middle and hi
 *
 * The line: tap k of the N-stage line at the point rises at ph_k = ph + (k - N) T/N - (k/N) K_dl (vctrl -
 * V_p) (mod T), so the line's delay follows vctrl with its gain K_dl at the point's code and level; K_dl =
-* N (20/n) dtau/dvctrl from cell 0 (a transistor dcell) at code 12 at the window's low, middle and high, the
-* cell's law tau = a(V)/n + t_b (n = 8 + code legs) from cell 0 at codes 0 and 12 (Amrift architecture,
+* N (lg12/n) dtau/dvctrl from cell 0 (a transistor dcell) at code 12 at the window's low, middle and high, the
+* cell's law tau = a(V)/n + t_b (n = nfix + the code's leg weights, the cell's leg table) from cell 0 at codes 0 and 12 (Amrift architecture,
 * Loop equations). ph (the placement) is moved by the bench until the pump's net charge a cycle is zero.
 * With vctrl held (below) the K_dl term is constant, so the figure does not depend on K_dl; a free loop's
 * gain only sets how fast it would reach the same zero-charge phase.
@@ -77,6 +77,8 @@ Amrift spe bench: static phase error, every N at the window's low, middle and hi
 .include $ROOT/benches/behav/tapgen.spice
 
 .param T=5n
+* the delay cell's leg table (nfix, lw0..lw3)
+.include $ROOT/benches/lib/legs.inc
 Vdd vdd 0 {vdd}
 Vz zero 0 0
 * ideal 200 MHz reference, 60 ps edges, rising through VDD/2 at 1 ns + k T
@@ -168,24 +170,24 @@ Xdum c0 c0 c0 c0 s5 s6 s7 s8 refd vdd 0 fbmux
 
 * ---- loads as in cells/vcdl.spice (kit gate pairs, source and drain on their own rail), lumped into one
 * pair a node: next cell's input (dcell: n 0.42 + 0.42 + 0.42 + 1 + 0.42 = 2.68, p 0.6 + 0.42 + 0.84 + 2 +
-* 0.42 = 4.28), combiner input (n 1.26 / p 1.06), two flop clocks (n 0.84 / p 0.84), mux data input
-* (n 0.84 / p 1.68 each) ----
+* 0.42 = 4.28), combiner input (n 1.26 / p 1.06), one flop clock pin (dff: n 1.68 / p 1.68) and one minimum
+* inverter (n 0.42 / p 1), mux data input (n 0.84 / p 1.68 each) ----
 .subckt gpair a vdd vss wn=0.42 wp=0.42
 XMn vss a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn}
 XMp vdd a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp}
 .ends gpair
-* c0: the dummy mux's four inputs are real; next cell, combiner, two flops: n 4.78 / p 6.18; 10 fF wire
-Xdc0 c0 vdd 0 gpair wn=4.78 wp=6.18
+* c0: the dummy mux's four inputs are real; next cell, combiner, flop clock, inverter: n 6.04 / p 8.02; 10 fF wire
+Xdc0 c0 vdd 0 gpair wn=6.04 wp=8.02
 Cwc0 c0 0 10f
-* t5..t8: one mux input is real; next cell (load cell 9 on t8), combiner, two flop clocks (lockdet's or
-* dummies) and three mux dummies: n 7.3 / p 11.22; 10 fF wire
-Xdt5 t5 vdd 0 gpair wn=7.3 wp=11.22
+* t5..t8: one mux input is real; next cell (load cell 9 on t8), combiner, a flop clock and an inverter (lockdet's
+* or dummies) and three mux dummies: n 8.56 / p 13.06; 10 fF wire
+Xdt5 t5 vdd 0 gpair wn=8.56 wp=13.06
 Cwt5 t5 0 10f
-Xdt6 t6 vdd 0 gpair wn=7.3 wp=11.22
+Xdt6 t6 vdd 0 gpair wn=8.56 wp=13.06
 Cwt6 t6 0 10f
-Xdt7 t7 vdd 0 gpair wn=7.3 wp=11.22
+Xdt7 t7 vdd 0 gpair wn=8.56 wp=13.06
 Cwt7 t7 0 10f
-Xdt8 t8 vdd 0 gpair wn=7.3 wp=11.22
+Xdt8 t8 vdd 0 gpair wn=8.56 wp=13.06
 Cwt8 t8 0 10f
 * refd: lockdet's ref input (its inverter n 0.42 / p 1); fb: its copy in amrift; 5 fF wire each
 Xlr refd vdd 0 gpair wn=0.42 wp=1
@@ -271,6 +273,15 @@ let lev2 = lev[2]
 let tau0 = 0*vector(4)
 let av = 0*vector(3)
 let dtv = 0*vector(3)
+* legs of each code from the leg table (benches/lib/legs.inc): lg0 = code 0's, lg12 = code 12's
+let nlegs = 0*vector(16)
+let c = 0
+while c lt 16
+  let nlegs[c] = cs_nfix + cs_lw0*(floor(c/1) - 2*floor(c/2)) + cs_lw1*(floor(c/2) - 2*floor(c/4)) + cs_lw2*(floor(c/4) - 2*floor(c/8)) + cs_lw3*(floor(c/8) - 2*floor(c/16))
+  let c = c + 1
+end
+let lg0 = nlegs[0]
+let lg12 = nlegs[12]
 * results per point
 let rspe = 0*vector(12)
 let rpd = 0*vector(12)
@@ -384,16 +395,16 @@ while c lt 4
   end
   let c = c + 1
 end
-* tau(n, V) = a(V)/n + t_b: a(0.5 VDD) and t_b through n = 8 and 20 at 0.50 VDD; a(V) = 20 (tau12(V) - t_b)
-let x1 = (tau0[0] - tau0[1])/(1/8 - 1/20)
-let const.tbc = tau0[1] - x1/20
+* tau(n, V) = a(V)/n + t_b: a(0.5 VDD) and t_b through lg0 and lg12 legs at 0.50 VDD; a(V) = lg12 (tau12(V) - t_b)
+let x1 = (tau0[0] - tau0[1])/(1/lg0 - 1/lg12)
+let const.tbc = tau0[1] - x1/lg12
 if x1 le 0
   echo "Error: calibration: code 12 is not faster than code 0"
   quit 1
 end
-let const.av[1] = 20*(tau0[1] - tbc)
-let const.av[0] = 20*(tau0[2] - tbc)
-let const.av[2] = 20*(tau0[3] - tbc)
+let const.av[1] = lg12*(tau0[1] - tbc)
+let const.av[0] = lg12*(tau0[2] - tbc)
+let const.av[2] = lg12*(tau0[3] - tbc)
 * dtau12/dV at each level (one-sided at the window's ends)
 let const.dtv[0] = (tau0[1] - tau0[2])/(lev[1] - lev[0])
 let const.dtv[1] = (tau0[3] - tau0[2])/(lev[2] - lev[0])
@@ -418,26 +429,29 @@ while j lt 12
   let nn = pn[j]
   let ll = pl[j]
   let vl = lev[ll]
-* the code whose N-stage line is nearest T at the level
+* the code whose N-stage line is nearest T at the level: its legs nearest a(V)/(T/N - t_b) (the most legs
+* where no count reaches it)
   let x1 = T/nn - tbc
-  let nl = 23
+  let x4 = 1e9
   if x1 gt 0
-    let nl = floor(av[ll]/x1 + 0.5)
+    let x4 = av[ll]/x1
   end
-  if nl lt 8
-    let nl = 8
+  let x3 = 0
+  let c = 1
+  while c lt 16
+    if abs(nlegs[c] - x4) lt abs(nlegs[x3] - x4)
+      let x3 = c
+    end
+    let c = c + 1
   end
-  if nl gt 23
-    let nl = 23
-  end
-  let const.rcode[j] = nl - 8
-* the line's gain there: K_dl = N (20/n) |dtau12/dV|; the bench's line takes K_dl/N a stage
-  let const.rkdl[j] = -nn*20/nl*dtv[ll]*1e9
+  let nl = nlegs[x3]
+  let const.rcode[j] = x3
+* the line's gain there: K_dl = N (lg12/n) |dtau12/dV|; the bench's line takes K_dl/N a stage
+  let const.rkdl[j] = -nn*lg12/nl*dtv[ll]*1e9
   let x2 = rkdl[j]/nn
   alter vkn dc = $&x2
   alter vpv dc = $&vl
   alter vnsel dc = $&nn
-  let x3 = nl - 8
   foreach bit 3 2 1 0
     let bw = 2^$bit
     let bv = 0

@@ -22,12 +22,12 @@ Amrift taps bench: adjacent tap spacing error at each N's lock point, one mismat
 *   (build/cost-line/exp/th1, th2: edge 1 against edge 0). icp, the pump diode's current, averaged over
 *   each code-8 transient from 0.5 ns to its end: vmid and hi (lbias: linear over the window). For each N
 *   the N-stage delay D_N = t_N - c0 is fitted as D_N = a_N*r(c)/icp + b_N: a_N and b_N from code 8's
-*   two levels; r(c), the code's current share, 16/(8 + c) from the leg count (fixed leg of 8 units,
-*   b0..b3 of 1, 2, 4, 8), with a correction linear in the code set by code 4's wavefront (r(4) as
-*   measured). Lock point of N: the code whose vctrl for D_N = T lies nearest vmid, and that vctrl.
+*   two levels; r(c), the code's current share, L(8)/L(c) from the cell's leg table (L(c): the fixed leg
+*   nfix plus the weights lw0..lw3 of c's set bits, benches/lib/legs.inc), with a correction linear in
+*   the code set by code 4's wavefront (r(4) as measured). Lock point of N: the code whose vctrl for D_N = T lies nearest vmid, and that vctrl.
 *   (Code 4, not 0, anchors the slow end: in mismatch samples at tt the rising edges ran 20 to 35 %
 *   slower a stage than the falling ones at codes 0 to 2 near vmid, and the 2.5 ns pulse died inside the
-*   line, build/linebench/dbg3 and t3-tt3; the spacing run then reports it, pulse_lost.)
+*   line, build/linebench/dbg3 and t3-tt3; pulse_lost reports it.)
 * Spacing (one transient): the four lock points in turn (code, vctrl, sel): N = 8 from the
 *   operating point, the wavefront of edge 0; N = 7, 6, 5 each from 3.2 ns before edge 2, 4, 6 (the
 *   bias lines settle within 1.5 ns, RL-5; a lead of 8.2 ns instead moved single stages by up to 7.5 ps
@@ -40,15 +40,23 @@ Amrift taps bench: adjacent tap spacing error at each N's lock point, one mismat
 *   (about as 1/I_u), so d/N and T/d take the spacing to the lock point to first order.
 *   spacing_err_ps: worst over N.
 * Figures: spacing_err_ps; spacing_err_ps_N; lock_code_N, lock_v_N; lock_err_pct (worst |d - T|/T over
-* N: the search's prediction error); lock_outside_window (lock points outside lo..hi); pulse_lost (N
-* whose followed edge died in the line: its spacing error is then the largest |stage - T/N|); mismatch (1 in a mismatch sample, from the kit's MC_MM_SWITCH); and,
+* N: the search's prediction error); lock_outside_window (lock points outside lo..hi); pulse_lost (the
+* project's row, design review RL-8: the lock points, one an N, and the search settings whose followed
+* edge died in the line, a stage over 0.8 T or no rise by the transient's end; a sample that loses the
+* pulse fails that row and stays in the figures: at a lost lock point the spacing error is the largest
+* |stage - T/N| measured, at least T/N; a lost code-4 setting leaves the fit without its code
+* correction; a lost code-8 setting leaves no fit, and the run fails after printing pulse_lost);
+* pulse_lost_search (the search settings' share); mismatch (1 in a mismatch sample, from the kit's MC_MM_SWITCH); and,
 * in a run without mismatch, spacing_sys_ps (the systematic part with gate-pair loads; the line bench's
 * spacing_sys_ps has the real loads, DR-8); taps_cpu_s and taps_wall_s, the run's CPU and wall seconds.
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/lbias.spice
 .include $ROOT/cells/dcell.spice
 .include $ROOT/cells/fbmux.spice
+.include $ROOT/cells/dff.spice
 .include $ROOT/cells/vcdl.spice
+* the delay cell's leg table (nfix, lw0..lw3)
+.include $ROOT/benches/lib/legs.inc
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -116,6 +124,9 @@ set stp = "$&stp"
 let tper = 5e-9
 let te0 = 1e-9
 let tre = 50e-12
+* the transients' largest step (25 ps: at 50 ps the search's fit and the spacing figures move, see the
+* design failures)
+let tstp = 25e-12
 set taps = ( x1.c0 t1 t2 t3 t4 t5 t6 t7 t8 )
 set srcs = ( vc vb0 vb1 vb2 vb3 vs5 vs6 vs7 vs8 )
 let vhi = 0.61*vd
@@ -146,8 +157,16 @@ let ct = 0*vector(8)
 let scv = 0*vector(8)
 let scd = 0*vector(8)
 let snn = 0*vector(8)
-* icp of each search setting
+* icp of each search setting, and 1 where its followed edge died in the line
 let icps = 0*vector(3)
+let slost = 0*vector(3)
+* each code's legs, from the leg table
+let legs = 0*vector(16)
+let c = 0
+while c < 16
+  let legs[c] = cs_nfix + cs_lw0*(floor(c/1) - 2*floor(c/2)) + cs_lw1*(floor(c/2) - 2*floor(c/4)) + cs_lw2*(floor(c/4) - 2*floor(c/8)) + cs_lw3*(floor(c/8) - 2*floor(c/16))
+  let c = c + 1
+end
 let res = 0*vector(16)
 
 * runs 1, 2, 3: the search settings, each from its operating point; run 4: the spacing run
@@ -232,7 +251,7 @@ foreach run 1 2 3 4
   if $run < 4
     stop when v(t8) > $stp
   end
-  tran 25p $&tend
+  tran $&tstp $&tend
   delete all
   let ib = -1
   meas tran ib avg i(vibl) from=0 to=1e-9 > /dev/null
@@ -260,13 +279,12 @@ foreach run 1 2 3 4
       set nb = $taps[$&kk]
       let tx = -1
       meas tran tx when v($nb)=$half rise=1 from=$&tprev > /dev/null
-      if tx < 0
-        echo "ERROR: no edge on $nb after $&tprev s (search setting $&s)"
-        quit 1
-      end
-      if tx - tprev > 0.8*tper
-        echo "ERROR: search setting $&s: the edge followed from c0 died before $nb (the pulse died in the line)"
-        quit 1
+      * no rise on the tap after c0's (by the bound, two more reference edges), or the next wavefront's (a stage
+      * over 0.8 T): the followed edge died in the line
+      if tx < 0 or tx - tprev > 0.8*tper
+        echo "taps: search setting $&s: the edge followed from c0 died before $nb (the pulse died in the line)"
+        let slost[s] = 1
+        break
       end
       let ix = 9*s + kk - 1
       let wf[ix] = tx - t0x
@@ -288,6 +306,7 @@ foreach run 1 2 3 4
       let n = nn[i]
       let te = te0 + 2*i*tper
       let tk = 0*vector(9)
+      let nmeas = n
       let tprev = -1
       meas tran tprev when v(x1.c0)=$half rise=1 from=$&te > /dev/null
       if tprev < 0
@@ -303,29 +322,36 @@ foreach run 1 2 3 4
         let tx = -1
         meas tran tx when v($nb)=$half rise=1 from=$&tprev > /dev/null
         if tx < 0
-          echo "ERROR: no edge on $nb (N = $&n)"
-          quit 1
+          * c0 rose, and the edge never reached this tap by the run's end: it died in the line
+          echo "taps: N = $&n: no rise on $nb after the previous tap's by the run's end: the pulse died in the line"
+          let nmeas = kk - 2
+          break
         end
         let tk[kk - 1] = tx
         let tprev = tx
         let kk = kk + 1
       end
-      let tfb = -1
-      meas tran tfb when v(fb)=$half rise=1 from=$&tprev > /dev/null
-      if trefd < 0 or tfb < 0
-        echo "ERROR: no refd or fb edge (N = $&n)"
-        quit 1
-      end
       * a stage "delay" over 0.8 T is the next wavefront's edge: this one died in the line
       let lost = 0
+      if nmeas < n
+        let lost = 1
+      end
       let kk = 1
-      while kk < n + 1
+      while kk < nmeas + 1
         if tk[kk] - tk[kk - 1] > 0.8*tper
           let lost = 1
           let x = (tk[kk] - tk[kk - 1])*1e12
           echo "taps: N = $&n: the edge followed from c0 was lost before tap $&kk (the next edge came $&x ps after the previous tap's): the pulse died in the line"
         end
         let kk = kk + 1
+      end
+      let tfb = -1
+      if lost = 0
+        meas tran tfb when v(fb)=$half rise=1 from=$&tprev > /dev/null
+        if trefd < 0 or tfb < 0
+          echo "ERROR: no refd or fb edge (N = $&n)"
+          quit 1
+        end
       end
       let res[6] = res[6] + lost
       if i < 3 and lost = 0
@@ -336,11 +362,14 @@ foreach run 1 2 3 4
           quit 1
         end
       end
-      let d = tfb - trefd
-      let lerr[i] = abs(d - tper)/tper
+      let d = tper
+      if lost = 0
+        let d = tfb - trefd
+        let lerr[i] = abs(d - tper)/tper
+      end
       let e = 0
       let kk = 2
-      while kk < n + 1
+      while kk < nmeas + 1
         let x = abs(tk[kk] - tk[kk - 1] - d/n)
         if x > e
           let e = x
@@ -349,10 +378,11 @@ foreach run 1 2 3 4
       end
       let spc[i] = e*tper/d
       if lost > 0
-        * no lock point to scale to: the largest stage error against T/N as measured
-        let e = 0
+        * no lock point to scale to: the largest stage error against T/N as measured, and at least T/N (a
+        * stage whose edge is gone)
+        let e = tper/n
         let kk = 1
-        while kk < n + 1
+        while kk < nmeas + 1
           let x = abs(tk[kk] - tk[kk - 1] - tper/n)
           if x > e
             let e = x
@@ -365,7 +395,7 @@ foreach run 1 2 3 4
       let x = d*1e12
       set row = "$row $&x :"
       let kk = 1
-      while kk < n + 1
+      while kk < nmeas + 1
         let x = (tk[kk] - tk[kk - 1])*1e12
         set row = "$row $&x"
         let kk = kk + 1
@@ -377,6 +407,16 @@ foreach run 1 2 3 4
   destroy all
   if $run = 3
     * ---- lock points: D_N = a_N*r(c)/icp + b_N ----
+    if slost[1] > 0 or slost[2] > 0
+      * no fit without both code-8 wavefronts: the sample's figure is printed, and the run fails
+      let x = slost[1] + slost[2]
+      echo "pulse_lost = $&x"
+      echo "ERROR: the pulse died in the line at code 8 (vmid or 0.61 VDD): no lock points"
+      quit 1
+    end
+    if slost[0] > 0
+      echo "taps: code $&cchk lost the pulse: the fit takes no code correction"
+    end
     let icpm = icps[1]
     let icphi = icps[2]
     if icpm < 1e-9 or icphi < icpm
@@ -411,11 +451,14 @@ foreach run 1 2 3 4
         echo "ERROR: N = $&n: the N-stage delay does not fall with vctrl (hi $&da s, vmid $&db s)"
         quit 1
       end
-      let kap = (dc - bn)*icpm/an/(16/(8 + cchk)) - 1
+      let kap = 0
+      if slost[0] = 0
+        let kap = (dc - bn)*icpm/an/(legs[8]/legs[cchk]) - 1
+      end
       let best = 10
       let c = 0
       while c < 16
-        let r = 16/(8 + c)*(1 + kap*(8 - c)/(8 - cchk))
+        let r = legs[8]/legs[c]*(1 + kap*(8 - c)/(8 - cchk))
         if tper > bn
           let ic = an*r/(tper - bn)
           let v = vmid + (ic - icpm)/gi
@@ -466,8 +509,11 @@ echo "spacing_err_ps = $&x"
 let x = lw*100
 echo "lock_err_pct = $&x"
 echo "lock_outside_window = $&nout"
-let x = res[6]
+* the row pulse_lost: lock points and search settings whose followed edge died in the line
+let x = res[6] + slost[0] + slost[1] + slost[2]
 echo "pulse_lost = $&x"
+let x = slost[0] + slost[1] + slost[2]
+echo "pulse_lost_search = $&x"
 let x = res[5]
 echo "mismatch = $&x"
 let x = res[15]*1e6

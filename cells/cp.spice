@@ -1,4 +1,4 @@
-* cp: replica-biased current-steering charge pump into the 3 pF loop capacitor (cap_mim_m3_1, vctrl to vss).
+* cp: replica-biased current-steering charge pump into the ~0.73 pF loop capacitor (cap_mim_m3_1, vctrl to vss).
 * Source and sink are banks of equal fingers (one finger = I_icp/4) mirrored from the diode pfet on
 * icp; each steers its current either to vctrl (rupb low / rdn high) or to the dummy node vrep, which
 * a unity-gain amplifier (biased from ibc) holds at vctrl (within 22 mV over the window at all three
@@ -6,8 +6,10 @@
 * when a switch closes, and up and dn stay matched (within 1.5 % at tt, 5 % at ss, over 0.7 to 1.1 V).
 * Main current I_cp = 7·k_N·I_icp: 25 fingers, plus three half-finger legs steered in by sel
 * (thermometer: s8 1.5, s7 1, s6 0.5, s5 0): k_N = 26.5, 26, 25.5, 25 / 28 = 0.946, 0.929, 0.911,
-* 0.893 (RL-4: with lbias's seven icp leg units, k = 6.8 at the cells' x, the model's beta is 0.263 to
-* 0.272 for N = 8 to 5 at tt, build/bw/cm-tt; the line's own gain rises 5 % from N = 8 to N = 5). Boost: I_cp/2 more (at s8) straight to vctrl while rup (rdnb) and its
+* 0.893 (RL-4: beta ~ g_r k_N k (T - N t_b) G / C with lbias's seven icp leg units, k = 6.8 at the cells'
+* x; the line's own gain rises 5 % from N = 8 to N = 5, which k_N flattens). lbias's law is now linear over
+* 0 to VDD with G / I_u ~0.43/V at vmid, 0.29 of the previous law's G: the capacitor is cut in that ratio
+* rather than k tripled, so the pump's current range, and its fingers' headroom, stay as they were. Boost: I_cp/2 more (at s8) straight to vctrl while rup (rdnb) and its
 * delayed copy (275 ps at tt) both say the pulse is on, and not after up or dn has lasted ~5 ns (a
 * held force of the lock detector: full I_cp, boost only in its first ~5 ns). weak: the 18 strong fingers and the k_N legs
 * go to vrep, only the 7 core fingers pump (I_cp/4), no boost. rst: every finger off at its supply
@@ -20,7 +22,8 @@
 * s5 needs no device (the 25-finger base); the port is kept for the architecture's interface.
 .subckt cp rup rupb rdn rdnb weak icp ibc rst vmid s5 s6 s7 s8 vctrl vdd vss
 * ---------------- bias: mirrors from icp ----------------
-* diode on icp, 4 fingers: I_icp = 10 to 30 uA (lbias k = 6.8: floor to top of the window) gives 2.5 to 7.5 uA a finger.
+* diode on icp, 4 fingers: I_icp = 12 to 27 uA (lbias k = 6.8, vctrl 0 to VDD at tt; 17 to 22 uA over the
+* window) gives 3 to 7 uA a finger.
 * Its drain reaches icp through XMpdr, a replica of the steering pfet at the same current density
 * (W 12 x 4/28, gate at 0): the diode's drain then sits where the bank's node ps sits (~1.25 V), so
 * the diode and the bank fingers see the same VSD. Without it the diode had 0.7 V more VSD and the
@@ -71,7 +74,7 @@ XMpm8 vrep enc plc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMpo vctrl rupb ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12
 XMpr vrep rup ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12
 * boost, I_cp/2: the drain switch pbst connects it to vctrl (pbst stays high when weak or rst).
-* Its device is L 0.3 (gate area 0.1 of 14 unit fingers): with 14 unit fingers the gate charge it
+* Its device is L 0.3 (gate area 0.056 of 14 unit fingers: W 7.8 x L 0.3 = 2.3 um2 against 42 um2): with 14 unit fingers the gate charge it
 * traded with icp at each drain switching moved icp by 34 mV (+27 % on every leg for ns); now 3 mV.
 * Its ratio is set by W (measured +49 to +50 % at tt)
 XMps6 pc6 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=21 nf=14
@@ -102,9 +105,12 @@ XMnr vrep rdnb ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=10
 XMns6 nc6 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=14
 XMn6 nb6 vbn nc6 vss sky130_fd_pr__nfet_01v8 L=0.3 W=6.45 nf=2
 XMnb vctrl nbst nb6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2
-* ---------------- loop capacitor: 2 x 1.5 pF MIM (2 fF/um2), vctrl to vss ----------------
-XC1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25
-XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=27.25 L=27.25
+* ---------------- loop capacitor: 2 x 0.365 pF MIM (2 fF/um2, 13.5 um squares), vctrl to vss ----------------
+* With the ~0.2 pF of gates on vctrl (lbias's pairs, the window comparator, this pump's drains) ~0.94 pF in
+* all: 0.29 of the previous 3 pF plus its ~0.25 pF of gates, as lbias's G at the lock points is 0.29 of the
+* previous law's (benches/unit/line_bias.sp, build/lb2-tt: 1.26 against 4.4 nA/V a unit)
+XC1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5
 * ---------------- replica amplifier: vrep follows vctrl (vmid in rst) ----------------
 * ibc diode (10 uA, gm/ID ~8 at W 5 L 1) and its copy into the nfet diode vbt (10 uA, W 1.4 L 1)
 XMbd ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5
@@ -112,7 +118,8 @@ XMbc vbt ibc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5
 XMbn vbt vbt vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.4
 * tail 40 uA (4x): the amplifier must return vrep after a one-sided pulse, when 175 uA of the idle
 * branch went into or out of vrep (at 10 uA vrep fell to 0.1 V in a 2 ns pulse and took 10 ns to
-* recover); in rst it charges vctrl from 0 V to vmid - 10 mV in 138 ns (tt)
+* recover); in rst it charged the previous 3 pF from 0 V to vmid - 10 mV in 138 ns (tt; not measured on
+* the present ~0.94 pF)
 XMt1 tail vbt vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=4
 * input pair: 20 uA each at ~0.5 uA/um (gm/ID ~18, W 40 L 1): weak inversion keeps VGS ~0.6 V, so
 * vrep still follows at vctrl 0.667 V (ss window bottom) within 6 mV
@@ -129,7 +136,7 @@ XMg1 inp rstb vctrl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMg2 inp rst vctrl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMg3 inp rst vmid vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMg4 inp rstb vmid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
-* rst: vrep drives vctrl (transmission gate W 4 / 8: ~300 ohm against 3 pF)
+* rst: vrep drives vctrl (transmission gate W 4 / 8: ~300 ohm against ~0.9 pF)
 XMg5 vctrl rst vrep vss sky130_fd_pr__nfet_01v8 L=0.15 W=4
 XMg6 vctrl rstb vrep vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8
 * ---------------- static control logic (minimum gates; they switch once per factor change) ----------------
@@ -208,7 +215,8 @@ XMd13 nb2 rdnbd nb1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
 XMd14 nbst bonb nb2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
 * ---------------- boost limit: no boost once up or dn has lasted about 1 period ----------------
 * A PFD pulse lasts under a period; the lock detector's own upper or lower force holds up or dn for
-* periods. Boosted, a held force moves vctrl ~0.44 V a period at vmid (1.5 I_cp x T / 3 pF), and the
+* periods. Boosted, a held force moves vctrl 1.5 I_cp x T / C a period (0.44 V at vmid with the previous 3 pF
+* and law; ~1.4 V with ~0.94 pF, the same step of delay on the present law's 0.29 G), and the
 * loop model at ff (edges_in_a, a 7 -> 6 change from lock points 30 mV inside opposite window
 * edges) cycled between upper and lower on it; without boost after the first ~5 ns it settles, and a
 * pull-in from vctrl = 0 at tt still meets cycle 15. Timer: tc charges from a copy of ibc (10 uA)

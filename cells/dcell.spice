@@ -3,26 +3,34 @@
 * rises and until the sense inverter has switched, x's current flows through mn2/mn2e out of o1 (the falling
 * ramp); at all other times the dump mn2d (gate dn = NAND(in, o3)) takes it from vdd. Both paths are followers
 * with their gates at vdd, so x stays at vdd - VGS either way: the legs never leave saturation, no charge is
-* shared between x and o1 when the edge arrives, and the bias lines see no triode kick (the stage delays along
-* the line stay within 2 ps at every corner, benches/unit/line.sp tap_sys_ps). The pfet side is the mirror image (the
+* shared between x and o1 when the edge arrives, and the bias lines see no triode kick (what is left between
+* the stage delays along the line is their loads: benches/unit/line.sp tap_sys_ps). The pfet side is the mirror image (the
 * rising ramp of o1 while in is low), with dp = NOR(in, o3). After the trip the keeper drives o1 to its rail,
 * so every ramp starts from a rail whatever the pulse width was.
-* Delay ~ C_o1 * (swing to the trip) / (n * I_u) + t_b, n = 8 + band code (a fixed leg of 8 unit fingers and
-* legs of 1, 2, 4, 8 switched by b0..b3): adjacent codes step the current by 1/n (12.5 % at code 0, 4.3 % at
-* code 15); with t_b the delay steps stay within 11.4 % (line bench, all corners).
+* Delay ~ C_o1 * (swing to the trip) / (n * I_u) + t_b, n = 6 + band code weights (a fixed leg of 6 unit
+* fingers and legs of 1, 2, 4, 9 switched by b0..b3: n = 6, 7, 8, 9, 10, 11, 12, 13, 15, 16 ... 22 for codes
+* 0..15). The fixed leg of 6 puts code 0 slow enough that N = 5 (1000 ps a stage) locks above vmid on it over
+* the corners and -40 to 125 C (the line runs ~10 % faster at code 1 and vmid at 125 C than at 25 C), and the b3
+* leg of 9 keeps code 15 at 22 units (the fast end); the largest current steps are 1/6 (code 0 to 1, 16.7 %)
+* and 2/13 (code 7 to 8, 15.4 %), under the window's +-9 % of I_u on each side of vmid taken twice, so adjacent
+* codes' ranges overlap. t_b (sense, inv2, output stage and the next cell's input)
+* is ~170 ps at tt with the tap load below, plus ~40 ps that scales with 1/I_u and not with n (node x).
 * Band legs are switched at the cell: nfet legs by b, pfet legs by the cell's own complements bb (minimum
 * inverters), so a band change acts within one stage. Each leg is made of unit fingers with one series switch
 * finger each next to x (y), so the ratios are exact; lbias's replicas carry the same fingers. Units: nfet
 * W 0.84 L 2 (1.68 um2, moderate-to-strong inversion, gm/ID ~9 at 2 uA), pfet W 0.92 L 1; a quarter of the gate
-* area of the first cut's W 4 L 1 fingers, so the bias lines carry ~1.8 pF (vn) and ~1.0 pF (vp) over the ten
-* cells instead of ~4.3 and ~4.8 pF (RL-5). The pfet unit is 1.1x lbias's pfet replica finger (W 0.84): that
+* area of the first cut's W 4 L 1 fingers. Each cell has 22 units a side, so the ten cells put 220 x 7.9 fF
+* ~1.7 pF of gate on vn and 220 x 4.2 fF ~0.9 pF on vp (lbias's replicas, icp legs and followers add their own,
+* stated in its header). The pfet unit is 1.1x lbias's pfet replica finger (W 0.84): that
 * ratio keeps the rising and falling stage delays within a few percent at tt and ff (benches/unit/line.sp
 * rf_skew_ps).
 * Mismatch (kit models): the unit's own current sigma is ~3 % (bank of 11 units ~0.9 %, ~8 ps at 0.9 ns), but
 * the stage delay is dominated by the minimum steering followers mn2/mn2d (mp2/mp2d): their VT difference
 * (kit sigma ~55 mV at W 0.42 L 0.15) moves x between the dump and the ramp, and that charge comes from o1,
 * 5 to 8 ps per 10 mV (doc/failures.d/line.md). The budget's 7 ps is not met by this cell.
-* Sizing figures: doc/tables.md (tt) and the unit bench benches/unit/line.sp.
+* Sizing figures: doc/tables.md (tt) and the unit bench benches/unit/line.sp. The pfet side runs slower than
+* the nfet side at low current at ss 125 C (falling output edge ~14 % slower at code 0, 0.5 I_u, equal unit
+* currents): a skew of the cell itself that lbias's pfet replica ratio has to take up.
 * Ports: in, out, vn vp (bias gates from lbias), b0..b3 (band, b3 = MSB, high = more current), vdd vss.
 .subckt dcell in out vn vp b0 b1 b2 b3 vdd vss
 * ---- band complements for the pfet legs: minimum inverters (static; they switch once per band change) ----
@@ -60,31 +68,31 @@ XMen1 dp in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMen2 dp o3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMep1 dp1 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
 XMep2 dp o3 dp1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
-* ---- nfet legs: unit finger W 0.84 L 2.01 (1.69 um2, 7.9 fF of gate on vn), ~2.9 uA at vmid (tt), VGS ~0.8 V (L 2.01:
+* ---- nfet legs: unit finger W 0.84 L 2.01 (1.69 um2, 7.9 fF of gate on vn), ~2.75 uA at vmid (tt), VGS ~0.8 V (L 2.01:
 * at L 2.00 the model bin below stopped KLU at the first transient step, build/line notes);
-* switch finger W 0.5 L 0.15 next to x. Fixed leg 8 units, then b0..b3 with 1, 2, 4, 8 ----
-XMnsf x vdd nsf vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=8
-XMnlf nsf vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=6.72 nf=8
+* switch finger W 0.5 L 0.15 next to x. Fixed leg 6 units, then b0..b3 with 1, 2, 4, 9 ----
+XMnsf x vdd nsf vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=6
+XMnlf nsf vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=5.04 nf=6
 XMns0 x b0 ns0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
 XMnl0 ns0 vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=0.84 nf=1
 XMns1 x b1 ns1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=2
 XMnl1 ns1 vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=1.68 nf=2
 XMns2 x b2 ns2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=4
 XMnl2 ns2 vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=3.36 nf=4
-XMns3 x b3 ns3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=8
-XMnl3 ns3 vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=6.72 nf=8
-* ---- pfet legs: unit finger W 0.92 L 1 (4.2 fF of gate on vp), ~2.2 uA at vmid (tt), |VGS| ~1.2 V;
-* switch finger W 1 L 0.15 next to y ----
-XMpsf y vss psf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=8
-XMplf psf vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=7.36 nf=8
+XMns3 x b3 ns3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=9
+XMnl3 ns3 vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=7.56 nf=9
+* ---- pfet legs: unit finger W 0.92 L 1 (4.2 fF of gate on vp), I_u at vmid as the nfet unit, |VGS| ~1.2 V;
+* switch finger W 1 L 0.15 next to y; fixed leg 6 units, then 1, 2, 4, 9 ----
+XMpsf y vss psf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=6
+XMplf psf vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5.52 nf=6
 XMps0 y bb0 ps0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 XMpl0 ps0 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.92 nf=1
 XMps1 y bb1 ps1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2
 XMpl1 ps1 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.84 nf=2
 XMps2 y bb2 ps2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4
 XMpl2 ps2 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3.68 nf=4
-XMps3 y bb3 ps3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=8
-XMpl3 ps3 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=7.36 nf=8
+XMps3 y bb3 ps3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=9
+XMpl3 ps3 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8.28 nf=9
 * ---- sense inverter on o1: the mismatch rule's "output inverter" (n W*L 0.52, p W*L 1.0 um2). Trip 0.88 V
 * at tt, 0.88 at ss, 0.91 at ff (0.49, 0.52, 0.48 of VDD): the rising and falling ramps to it are alike ----
 XMs1n o2 o1 vss vss sky130_fd_pr__nfet_01v8 L=0.2 W=2.6
@@ -101,7 +109,8 @@ XMkp2 k2 o2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
 XMkn3 k1 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 XMkp3 k2 in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 * ---- o2 -> o3 -> out: inv2 n 1.5 / p 3.6 drives the output stage, the path switches and the NAND/NOR
-* (~14 fF, fo ~3); output n 3 / p 7 drives the tap (~40 fF: next cell, dummies, wire): 10-90 % ~80 ps at tt ----
+* (~14 fF, fo ~3); output n 3 / p 7 drives the tap (~45 fF: next cell, combiner input, four mux inputs, a flop
+* clock, a minimum inverter, 10 fF of wire): 10-90 % ~80 ps at tt ----
 XMs2n o3 o2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
 XMs2p o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.6
 XMon out o3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3

@@ -67,6 +67,14 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+
+
+def band_legs():
+    """Unit legs of each band code 0..15: the delay cell's leg table (benches/lib/legs.inc, the cell's
+    count): the fixed leg plus the weights of the code's set bits."""
+    text = (ROOT / "benches" / "lib" / "legs.inc").read_text()
+    par = dict((k, float(v)) for k, v in re.findall(r"\b(nfix|lw[0-3])=([0-9.]+)", text))
+    return [par["nfix"] + sum(par[f"lw{i}"] for i in range(4) if c >> i & 1) for c in range(16)]
 DECKS = ROOT / "model/decks"
 LEAF = ["bias", "refrx", "lbias", "dcell", "fbmux", "dff", "pfd", "reshaper", "cp", "wincmp",
         "combiner", "outbuf"]
@@ -1278,10 +1286,12 @@ def lock_point(work, setup, vdd, T, band, span=0.06):
         return np.array(vs), delays
 
     attempt = 0
-    for _ in range(3):                                   # the band: delay at vmid ~ 1/(8 + code)
+    legs = band_legs()
+    for _ in range(3):                                   # the band: delay at vmid ~ 1/(the code's legs)
         vs, delays = run(attempt, band, vmid)
         attempt += 1
-        new = int(min(15, max(0, round((8 + band) * delays[1] / T - 8))))
+        want = legs[band] * delays[1] / T
+        new = min(range(16), key=lambda c: abs(legs[c] - want))
         if new == band:
             break
         band = new

@@ -29,10 +29,9 @@ step, a switch, a pull-in from far away) is still timed right:
 - The lock detector: taps 2 (delayed), 4, 6 (N = 8, 7) or 2, 3, 4 (N = 6, 5) sample refd; each flop
   takes refd's level at its tap edge plus its measured sampling offset; lower = A.B.C, active = A.!C,
   upper otherwise (second design review, case 1: regions decoded from sampled taps). upper or lower
-  forces the pump up or down at its full current (the pump's weak input follows swdet's force only,
-  cells/amrift.spice), with boost for the first T_BOOST of the force (the measured Q(e)'s slope at its
-  large ends) and without it after (cp.spice's boost limit), for as long as it lasts; the PFD's own
-  pulses do not reach the pump meanwhile.
+  forces the pump up or down at its weak current (the pump's weak input is upper OR lower,
+  cells/amrift.spice: I_cp/4, no boost), for as long as it lasts; the PFD's own pulses do not reach
+  the pump meanwhile.
 - A switch (Switch sequence): at the applying reference edge t0 band and sel move; if N changed,
   swdet forces up (N rose) or down (N fell) at the weak current from t0 until the reference falls,
   and presets the lock detector's flops to the active pattern. blank (retime.spice) holds the PFD
@@ -69,11 +68,6 @@ T_RESET = 0.15e-9            # the PFD's reset pulse (pfd.spice: 148 ps tt): a p
 # refd's fall to the PFD's restart after a force that spanned it (pfd.spice's hold, benches/unit/pfd.sp
 # hold_release_ps: 316 ps tt, 414 ss, 254 ff)
 T_HOLD = {"tt": 0.316e-9, "ss": 0.414e-9, "ff": 0.254e-9}
-# a held up or dn loses the pump's boost after this long (cp.spice's boost limit, benches/unit/pump.sp
-# force_boost_ns: 5.5 (up) and 5.7 ns (dn) at tt, 4.7 and 4.8 ns at ff; ss not measured yet, tt's scaled
-# by the boost delay's ss/tt, 370/275); BOOST: the boosted over the plain current (cp.spice: +49 to +50 % at tt)
-T_BOOST = {"tt": 5.6e-9, "ss": 7.5e-9, "ff": 4.7e-9}
-BOOST = 1.5
 TAU_RST = 30e-9              # rst's precharge of vctrl to vmid (cp.spice: 0 V to vmid - 10 mV in 138 ns)
 
 
@@ -229,10 +223,6 @@ class Pump:
         """The weak force current into vctrl (A): up > 0, down < 0."""
         return (self.i_upw if up else -self.i_dnw) * self.scale(v)
 
-    def full(self, v, up, n):
-        """The full force current (a held up or dn with boost: Q(e)'s slope at its large ends, A)."""
-        return (self.s_hi if up else -self.s_lo) * self.scale(v) * self.slope[n] / self.slope[8]
-
 
 class Window:
     """The window comparator: lo, mid, hi with their measured rising and falling thresholds."""
@@ -278,10 +268,7 @@ class Loop:
         self.line, self.pump, self.ld, self.win = line, pump, lockdet, window
         self.rs = RESTART[str(corner)[:2]] if str(corner)[:2] in RESTART else RESTART["tt"]
         self.t_hold = T_HOLD.get(str(corner)[:2], T_HOLD["tt"])
-        self.t_boost = T_BOOST.get(str(corner)[:2], T_BOOST["tt"])
         self.hq = False                 # the pfd's force hold (set by a force at a delayed refd fall)
-        self.force_since = t0           # the present force's start
-        self.f_prev = 0
         self.code, self.n = code, n
         self.v = vctrl                  # vctrl now
         self.v_base = vctrl             # V_eff's settled part
@@ -355,31 +342,18 @@ class Loop:
         return self.region()
 
     def book_force(self, t):
-        """Book the force's charge from force_t to t: swdet's at the weak current, the lock detector's
-        own at the full one."""
+        """Book the force's charge from force_t to t: every force (swdet's or the lock detector's own)
+        at the weak current."""
         if t <= self.force_t:
             return
         f = self.force(self.force_t)
         if f and not self.off and not self.rst:
-            sw = self.force_sw and self.force_sw_start <= self.force_t < self.force_sw_end
-            if sw:
-                self.book(0.5 * (self.force_t + t), self.pump.weak(self.v, f > 0) * (t - self.force_t))
-            else:
-                # the region force: the full pump with boost up to T_BOOST after its start, then without
-                tb = self.force_since + self.t_boost
-                for (a, b, boost) in ((self.force_t, min(t, tb), True), (max(self.force_t, tb), t, False)):
-                    if b > a:
-                        i = self.pump.full(self.v, f > 0, self.n) * (1.0 if boost else 1.0 / BOOST)
-                        self.book(0.5 * (a + b), i * (b - a))
+            self.book(0.5 * (self.force_t + t), self.pump.weak(self.v, f > 0) * (t - self.force_t))
         self.force_t = t
 
     def clear_pfd(self, t):
         """A force holds the PFD's flops cleared: a pulse running when it begins ends with the charge
         it gave so far."""
-        f = self.force(t)
-        if f != self.f_prev:
-            self.force_since = t
-            self.f_prev = f
         if self.pfd and self.force(t):
             e = (t - self.pfd_t) * self.pfd
             self.book(t, self.pump.charge(e, self.v, self.n) - self.pfd_q)

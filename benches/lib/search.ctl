@@ -30,8 +30,10 @@
 *    nearer to T of c and c + 1 (c + 1 only if strictly nearer; where c is 0 or 15 by the ends, c). The codes
 *    tried: 8 first (the operating point's), then where the line of 1/d over the code crosses 1/T: between the
 *    nearest timed codes on either side of T, or extrapolated from the two nearest on one side, or, with one point
-*    only, from the stage current's share in the code (1/d in proportion to 18 + code: the code's legs over a
-*    fixed part, 14 at tt and ff and 24 at ss in that run's band trials). 1/d is near linear in the code, so this
+*    only, from the stage current's share in the code (1/d in proportion to w0 + code, w0 = nfix/lw0 + 10: the
+*    code's legs over the fixed leg and a share of the cell's fixed delay, w0 14 at tt and ff and 24 at ss in
+*    that run's band trials with the 8-unit fixed leg; the leg table nfix, lw0 is the deck's, benches/lib/legs.inc,
+*    and the band legs near binary, lw_i ~ 2^i lw0, for this first guess). 1/d is near linear in the code, so this
 *    takes 2 to 4 trials where the successive approximation took 4 or 5. Each trial's edge is timed at every tap, so one trial gives
 *    the delay for N = 5 to 8 at its code (t_N - refd, plus the multiplexer's delay fb - t8 of the same edge,
 *    sel = 8), and the second N's search starts from those; a code already timed is not run again.
@@ -127,7 +129,8 @@ let sr_e2 = 0
 let sr_xc = 0
 let sr_win = 0
 let sr_s0 = 1.2
-let sr_w0 = 18
+* the code's legs over their fixed part (see the header): the cell's leg table (benches/lib/legs.inc) and ten unit legs
+let sr_w0 = cs_nfix/cs_lw0 + 10
 let sr_np = 0
 let sr_vl = 0
 let sr_yl = 0

@@ -1,6 +1,6 @@
 line unit bench: band tuning curves of the delay line (vcdl, open loop), lock codes per N, gain, t_b, the longest delay at vctrl = 0, power
-* The line (lbias, cells 0..9, both muxes, dummy loads, estimated wires) with its outside loads: a combiner
-* input on t1..t8, flop clocks on t2 t3 t4 t4 t6, a pfd input on fb and refd (kit gate pairs of those sizes).
+* The line (lbias, cells 0..9, both muxes, dummy loads, estimated wires) with its outside loads: the real
+* combiner, lockdet, a pfd on refd and fb, retime's t4 inverter and the top assembly's copy on fb.
 * ref: 200 MHz, rail to rail, 50 ps edges, rising at 1 ns + k*5 ns. sel = 8. ibl: an ideal 10 uA sink. icp:
 * a diode-connected pfet like the pump's, on its own supply, so the power figure is the line's alone.
 * Parameter tset: a temperature (C) to run at instead of the corner's (the -40 / 125 C ends of the range).
@@ -38,6 +38,9 @@ Vtset tsetn 0 {tset}
 .include $ROOT/cells/lbias.spice
 .include $ROOT/cells/fbmux.spice
 .include $ROOT/cells/vcdl.spice
+.include $ROOT/cells/dff.spice
+.include $ROOT/cells/combiner.spice
+.include $ROOT/cells/lockdet.spice
 .include $ROOT/cells/pfd.spice
 .include $ROOT/cells/reshaper.spice
 .include $ROOT/cells/cp.spice
@@ -83,26 +86,16 @@ Vs6 s6 0 0
 Vs7 s7 0 0
 Vs8 s8 0 {vdd}
 X1 in vctrl ibl b0 b1 b2 b3 s5 s6 s7 s8 t1 t2 t3 t4 t5 t6 t7 t8 fb refd icp vdd vss vcdl
-* outside loads: combiner inputs (n 1.26 / p 1.06), flop clocks (n 0.42 / p 0.42), pfd inputs (n 0.84 / p 1)
-.subckt gpair a vdd vss wn=0.42 wp=0.42
-XMn vss a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn}
-XMp vdd a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp}
-.ends gpair
-Xc1 t1 vdd vss gpair wn=1.26 wp=1.06
-Xc2 t2 vdd vss gpair wn=1.26 wp=1.06
-Xc3 t3 vdd vss gpair wn=1.26 wp=1.06
-Xc4 t4 vdd vss gpair wn=1.26 wp=1.06
-Xc5 t5 vdd vss gpair wn=1.26 wp=1.06
-Xc6 t6 vdd vss gpair wn=1.26 wp=1.06
-Xc7 t7 vdd vss gpair wn=1.26 wp=1.06
-Xc8 t8 vdd vss gpair wn=1.26 wp=1.06
-Xf2 t2 vdd vss gpair
-Xf3 t3 vdd vss gpair
-Xf4a t4 vdd vss gpair
-Xf4b t4 vdd vss gpair
-Xf6 t6 vdd vss gpair
-Xpr refd vdd vss gpair wn=0.84 wp=1
-Xpf fb vdd vss gpair wn=0.84 wp=1
+* outside loads, the real blocks that read the line (cells/amrift.spice): the combiner (enables low), lockdet
+* (sampling refd on t2 t3 t4 t6, forces off), retime's t4n inverter (n 0.42 / p 1, output open), a pfd on refd
+* and fb (upper, lower, blank low), and the top assembly's copy of lockdet's ref input on fb (gate pair n 0.42 / p 1)
+Xcmb t1 t2 t3 t4 t5 t6 t7 t8 vss vss vss vss vss vss vss vss cmbout vdd vss combiner
+Xldt refd t2 t3 t4 t6 s5 s6 s7 s8 vss vss ldup ldlo vdd vss lockdet
+XMr4n r4n t4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMr4p r4n t4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+Xpfdl refd fb vss vss vss pfup pfdn vdd vss pfd
+XMfbn vss fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMfbp vdd fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 
 .control
 let tsv = @vtset[dc]

@@ -3,7 +3,7 @@ line_gain unit bench: beta per N at given lock points (RL-4, DR-6), the line's o
 * and the pump (ibc), the line's vctrl IS the pump's output vcp (lbias's input gate loads it, and icp follows it),
 * and vcp carries the window comparator's three input gates (as the model's pump deck: nfet W 4 L 1 each, an upper
 * bound). The lock points (code, vctrl) and K_dl per N are parameters (code_N, v_N, kdl_N; the defaults are the
-* model bench's at tt, the clean-clone sign-off run of commit 37b3ffd), so a change of lbias's icp legs or of cp's
+* model bench's at tt with the linear-law lbias and the ~0.73 pF loop capacitor), so a change of lbias's icp legs or of cp's
 * k_N legs (which move neither the lock points nor K_dl) is checked without the line bench (about 35 min at tt
 * for two N; code_N = -1 skips an N). For each N: sel = N, the code,
 * vcp held at v_N until 4.8 ns, then free; its move from 5 to 10 ns (the edge pair at 7 ns, a first pair at 2 ns
@@ -12,8 +12,8 @@ line_gain unit bench: beta per N at given lock points (RL-4, DR-6), the line's o
 * agree within 1 % (N = 8, tt, build/bw/exp; cause not isolated), hence the fit. icp_lock_N_ua: the pump current
 * from the line there; cap_pf: vcp's capacitance (20 uA for 10 ns, edges quiet) at the last N's point. A skipped
 * N (code_N < 0) prints -1. Every measure is checked.
-.param code_8=7 code_7=4 code_6=2 code_5=0 v_8=0.8739 v_7=0.8897 v_6=0.8761 v_5=0.8678
-+ kdl_8=6.4275 kdl_7=6.5135 kdl_6=6.9254 kdl_5=7.2744
+.param code_8=6 code_7=3 code_6=1 code_5=0 v_8=0.7942 v_7=0.8910 v_6=0.8790 v_5=0.6495
++ kdl_8=1.8462 kdl_7=1.7292 kdl_6=1.8057 kdl_5=2.3045
 Vpc8 pc8 0 {code_8}
 Vpc7 pc7 0 {code_7}
 Vpc6 pc6 0 {code_6}

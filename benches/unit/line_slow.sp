@@ -1,6 +1,6 @@
 line_slow unit bench: the line's slow end (RL-2: vctrl = 0, code 0) and the band cover's two extremes, per condition, following edges through the line
-* The line as in benches/unit/line.sp (vcdl with its outside loads, ideal 10 uA ibl, the pump on its own
-* supply), three short runs at one condition (corner, and tset for the -40 / 125 C ends):
+* The line as in benches/unit/line.sp (vcdl with its outside loads: the real combiner, lockdet and a pfd;
+* ideal 10 uA ibl, the pump on its own supply), three short runs at one condition (corner, and tset for the -40 / 125 C ends):
 *   RL-2: vctrl = 0, code 0, a 45 %-duty reference (2.25 ns high at VDD/2, 5 ns period): the rising edge of
 *   11 ns and the falling edge of 13.25 ns are each followed through c0, t1 .. t8 (each crossing searched from
 *   the previous node's crossing, so an edge can neither be skipped nor taken a period late); longest_ps: the
@@ -16,6 +16,9 @@ Vtset tsetn 0 {tset}
 .include $ROOT/cells/lbias.spice
 .include $ROOT/cells/fbmux.spice
 .include $ROOT/cells/vcdl.spice
+.include $ROOT/cells/dff.spice
+.include $ROOT/cells/combiner.spice
+.include $ROOT/cells/lockdet.spice
 .include $ROOT/cells/pfd.spice
 .include $ROOT/cells/reshaper.spice
 .include $ROOT/cells/cp.spice
@@ -61,26 +64,16 @@ Vs6 s6 0 0
 Vs7 s7 0 0
 Vs8 s8 0 {vdd}
 X1 in vctrl ibl b0 b1 b2 b3 s5 s6 s7 s8 t1 t2 t3 t4 t5 t6 t7 t8 fb refd icp vdd vss vcdl
-* outside loads: combiner inputs (n 1.26 / p 1.06), flop clocks (n 0.42 / p 0.42), pfd inputs (n 0.84 / p 1)
-.subckt gpair a vdd vss wn=0.42 wp=0.42
-XMn vss a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn}
-XMp vdd a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp}
-.ends gpair
-Xc1 t1 vdd vss gpair wn=1.26 wp=1.06
-Xc2 t2 vdd vss gpair wn=1.26 wp=1.06
-Xc3 t3 vdd vss gpair wn=1.26 wp=1.06
-Xc4 t4 vdd vss gpair wn=1.26 wp=1.06
-Xc5 t5 vdd vss gpair wn=1.26 wp=1.06
-Xc6 t6 vdd vss gpair wn=1.26 wp=1.06
-Xc7 t7 vdd vss gpair wn=1.26 wp=1.06
-Xc8 t8 vdd vss gpair wn=1.26 wp=1.06
-Xf2 t2 vdd vss gpair
-Xf3 t3 vdd vss gpair
-Xf4a t4 vdd vss gpair
-Xf4b t4 vdd vss gpair
-Xf6 t6 vdd vss gpair
-Xpr refd vdd vss gpair wn=0.84 wp=1
-Xpf fb vdd vss gpair wn=0.84 wp=1
+* outside loads, the real blocks that read the line (cells/amrift.spice): the combiner (enables low), lockdet
+* (sampling refd on t2 t3 t4 t6, forces off), retime's t4n inverter (n 0.42 / p 1, output open), a pfd on refd
+* and fb (upper, lower, blank low), and the top assembly's copy of lockdet's ref input on fb (gate pair n 0.42 / p 1)
+Xcmb t1 t2 t3 t4 t5 t6 t7 t8 vss vss vss vss vss vss vss vss cmbout vdd vss combiner
+Xldt refd t2 t3 t4 t6 s5 s6 s7 s8 vss vss ldup ldlo vdd vss lockdet
+XMr4n r4n t4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMr4p r4n t4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+Xpfdl refd fb vss vss vss pfup pfdn vdd vss pfd
+XMfbn vss fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMfbp vdd fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 
 .control
 let tsv = @vtset[dc]
