@@ -1,109 +1,125 @@
 * cp: replica-biased current-steering charge pump into the ~0.73 pF loop capacitor (cap_mim_m3_1, vctrl to vss).
 * Source and sink are banks of equal fingers (one finger = I_icp/4) mirrored from the diode pfet on
 * icp; each steers its current either to vctrl (rupb low / rdn high) or to the dummy node vrep, which
-* a unity-gain amplifier (biased from ibc) holds at vctrl (within 22 mV over the window at all three
-* corners): the fingers keep their drain voltage whichever way they steer, so no charge is shared
-* when a switch closes, and up and dn stay matched (within 1.5 % at tt, 5 % at ss, over 0.7 to 1.1 V).
+* a unity-gain amplifier (biased from ibc) holds at vctrl (two 5-transistor stages in parallel, nfet and
+* pfet input, so it follows from ~0.2 to ~1.6 V; within 10 mV over the window): the fingers keep their
+* drain voltage whichever way they steer, so little charge is shared when a switch closes, and up and dn
+* stay matched (DC currents within 1.8 % over 0.7 to 1.1 V at tt, ss and ff).
 * Main current I_cp = 7·k_N·I_icp: 25 fingers, plus three half-finger legs steered in by sel
 * (thermometer: s8 1.5, s7 1, s6 0.5, s5 0): k_N = 26.5, 26, 25.5, 25 / 28 = 0.946, 0.929, 0.911,
 * 0.893 (RL-4: beta ~ g_r k_N k (T - N t_b) G / C with lbias's seven icp leg units, k = 6.8 at the cells'
 * x; the line's own gain rises 5 % from N = 8 to N = 5, which k_N flattens). lbias's law is now linear over
 * 0 to VDD with G / I_u ~0.43/V at vmid, 0.29 of the previous law's G: the capacitor is cut in that ratio
-* rather than k tripled, so the pump's current range, and its fingers' headroom, stay as they were. Boost: I_cp/2 more (at s8) straight to vctrl while rup (rdnb) and its
+* rather than k tripled, so the pump's current range stays as it was. vctrl now spans ~0.2 to ~1.6 V
+* (lbias's linear range): the fingers are sized for that compliance, not for the window's. Boost: I_cp/2 more (at s8) straight to vctrl while rup (rdnb) and its
 * delayed copy (275 ps at tt) both say the pulse is on, and not after up or dn has lasted ~5 ns (a
 * held force of the lock detector: full I_cp, boost only in its first ~5 ns). weak: the 18 strong fingers and the k_N legs
 * go to vrep, only the 7 core fingers pump (I_cp/4), no boost. rst: every finger off at its supply
 * switch; the amplifier follows vmid and drives vctrl through a switch.
-* The diodes carry always-on copies of the fingers' supply switches, so their drop (~20 mV) cancels in
+* The diodes carry always-on copies of the fingers' supply switches, so their drop (~5 mV) cancels in
 * the mirror ratio, and replicas of the steering switches, so that diodes and fingers see equal VDS.
-* Unit pfet finger W 3 L 1: 6.25 uA at gm/ID ~8 (doc/tables.md: 1.92 uA/um, |VGS| 1.21 V, gm/gds 264),
-* Vdsat ~0.25 V, fits VDD − vctrl ≥ 0.61 V at ss. Unit nfet finger W 1 L 1: gm/ID ~8.5 (7.15 uA/um
-* at gm/ID 8, |VGS| 0.83 V, gm/gds 108). L = 1 for matching and output resistance over the window.
+* Unit pfet finger W 12 L 1, unit nfet finger W 8 L 2: at I_icp/4 (3 to 7.5 uA) both work near weak
+* inversion (under 1 uA/um; |VGS| ~1.13 V and VGS ~0.67 V at 7.5 uA, tt), so a finger keeps its current
+* with little voltage across it: at 7.5 uA and ss a copy with 0.2 V across it carries 0.95 (pfet) and 0.93
+* (nfet) of what it carries with 0.85 V (W 3 L 1 and W 1 L 1, the window's fingers: 0.84 and 0.77). The
+* nfet is L 2, not L 1 at W 4, for its output conductance: in weak inversion at L 1 the dn current rose
+* 1.6 % across the window, and the pump's up/dn matching with it. Fingers and switches together keep
+* up and dn within 10 % of their window values from 0.2 to 1.6 V at tt and ff and 0.2 to ~1.5 V at ss
+* (VDD 1.71 V: at vctrl 1.6 V the source bank has 0.11 V; benches/unit/pump_range.sp, I_icp 20 uA).
 * s5 needs no device (the 25-finger base); the port is kept for the architecture's interface.
 .subckt cp rup rupb rdn rdnb weak icp ibc rst vmid s5 s6 s7 s8 vctrl vdd vss
 * ---------------- bias: mirrors from icp ----------------
-* diode on icp, 4 fingers: I_icp = 12 to 27 uA (lbias k = 6.8, vctrl 0 to VDD at tt; 17 to 22 uA over the
+* diode on icp, 4 fingers (W 48 = 4 x 12): I_icp = 12 to 27 uA (lbias k = 6.8, vctrl 0 to VDD at tt; 17 to 22 uA over the
 * window) gives 3 to 7 uA a finger.
 * Its drain reaches icp through XMpdr, a replica of the steering pfet at the same current density
-* (W 12 x 4/28, gate at 0): the diode's drain then sits where the bank's node ps sits (~1.25 V), so
+* (W 12 x 4/28, gate at 0): the diode's drain then sits where the bank's node ps sits, so
 * the diode and the bank fingers see the same VSD. Without it the diode had 0.7 V more VSD and the
 * up current was 2 % (tt) to 5 % (ss) under the dn current.
-XMpsd pdd vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=4
-XMpd pdr icp pdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4
-XMpdr icp vss pdr vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.71
-* copy of I_icp (4 fingers, with the same replica) into the nfet diode vbn (4 fingers) that sets the
-* sink bank
-XMpsc pcc vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=4
-XMpc pcr icp pcc vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=4
-XMpcr vbn vss pcr vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.71
+XMpsd pdd vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=4
+XMpd pdr icp pdd vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=4
+XMpdr icp vss pdr vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.714
+* copy of I_icp (4 fingers, with the same supply switch and replica) into the nfet diode vbn (4 fingers
+* W 8 L 2) that sets the sink bank. The bias lines are wide (~2.5 pF of gates on icp, ~3 pF on vbn, from
+* the gate areas; with the diodes' gm ~6 ns, an estimate): slow against a pulse, fast against the loop.
+XMpsc pcc vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=4
+XMpc pcr icp pcc vdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=4
+XMpcr vbn vss pcr vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.714
 * the nfet diode reaches vbn through XMndr, a replica of the nfet steering switch at the same current
-* density (W 10 x 4/28, gate at vdd, in triode like the switch): its VDS (~0.7 V) then lies inside the
-* range of the sink fingers' (0.64 to 0.80 V over the window) instead of above it (0.83 V)
-XMndr vbn vdd ndr vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.43
-XMnd ndr vbn nnd vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=4
+* density (W 10 x 4/28, gate at vdd, in triode like the switch). The diode's VDS is its VGS (~0.65 V),
+* under the fingers' (0.7 to 1.1 V over the window): in DC dn is within ~1.5 % of up over the window.
+XMndr vbn vdd ndr vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.429
+XMnd ndr vbn nnd vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=4
 XMnsd nnd vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=4
-* ---------------- source bank (pfet fingers W 3 L 1; supply-side switch 1.5 um a finger) ----------
+* ---------------- source bank (pfet fingers W 12 L 1; supply-side switch W 3 a finger: ~5 mV) ----------
 * The supply-side switches open only in rst. weak and sel never switch a finger off: they steer it
 * to vrep instead (mode pairs below), so every finger keeps its bias and the shared gate icp is not
 * kicked: switching 18 fingers off at the supply side when weak rose pulled icp down 100 mV and made
 * the weak current 2.5x too large for several ns.
-* core, 7 fingers, always to ps (the weak current, I_cp/4)
-XMps1 pc1 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10.5 nf=7
-XMp1 ps icp pc1 vdd sky130_fd_pr__pfet_01v8 L=1 W=21 nf=7
-* strong, 18 fingers: to ps when act, to vrep when weak or rst (mode pair W 16: ~50 mV at 180 uA)
-XMps2 pc2 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=27 nf=18
-XMp2 pst icp pc2 vdd sky130_fd_pr__pfet_01v8 L=1 W=54 nf=18
-XMpm1 ps actb pst vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16
-XMpm2 vrep act pst vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16
-* k_N legs, half a finger each (W 1.5 L 1), thermometer: A with s6, s7 or s8; B with s7 or s8; C with s8
-XMps3 pc3 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5
-XMp3 pla icp pc3 vdd sky130_fd_pr__pfet_01v8 L=1 W=1.5
+* core, 7 fingers (W 84 = 7 x 12), always to ps (the weak current, I_cp/4)
+XMps1 pc1 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=21 nf=7
+XMp1 ps icp pc1 vdd sky130_fd_pr__pfet_01v8 L=1 W=84 nf=7
+* strong, 18 fingers (W 216 = 18 x 12): to ps when act, to vrep when weak or rst (mode pair W 48: ~17 mV
+* at 180 uA, scaled from W 16's ~50 mV, which took a quarter of the bank's ~0.2 V at vctrl 1.6 V)
+XMps2 pc2 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=54 nf=18
+XMp2 pst icp pc2 vdd sky130_fd_pr__pfet_01v8 L=1 W=216 nf=18
+XMpm1 ps actb pst vdd sky130_fd_pr__pfet_01v8 L=0.15 W=48
+XMpm2 vrep act pst vdd sky130_fd_pr__pfet_01v8 L=0.15 W=48
+* k_N legs, half a finger each (W 6 L 1; supply switch W 3, mode switches W 1 at ~3 uA), thermometer: A with s6, s7 or s8; B with s7 or s8; C with s8
+XMps3 pc3 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
+XMp3 pla icp pc3 vdd sky130_fd_pr__pfet_01v8 L=1 W=6
 XMpm3 ps ena_b pla vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMpm4 vrep ena pla vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
-XMps4 pc4 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5
-XMp4 plb icp pc4 vdd sky130_fd_pr__pfet_01v8 L=1 W=1.5
+XMps4 pc4 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
+XMp4 plb icp pc4 vdd sky130_fd_pr__pfet_01v8 L=1 W=6
 XMpm5 ps enb_b plb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMpm6 vrep enb plb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
-XMps5 pc5 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5
-XMp5 plc icp pc5 vdd sky130_fd_pr__pfet_01v8 L=1 W=1.5
+XMps5 pc5 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
+XMp5 plc icp pc5 vdd sky130_fd_pr__pfet_01v8 L=1 W=6
 XMpm7 ps enc_b plc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMpm8 vrep enc plc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
-* steering pair: pfet L 0.15 W 12: in triode with its gate at 0 it drops ~0.14 V at 280 uA (I_icp
-* 40 uA), which leaves the source fingers saturated at vctrl 1.1 V at ss (W 6 dropped 0.29 V and the
-* up current fell 17 % there); its gate (12.6 fF) equals the nfet pair's (W 10, 12.7 fF)
+* steering pair: pfet L 0.15 W 12, its gate (12.6 fF) equal to the nfet pair's (W 10, 12.7 fF). Not
+* wider: the reshaper's output stages are sized for this load, and with W 24 / 20 their slower edges
+* let the wide sink bank's node ns move at each switching: the dn current 130 to 190 ps into a pulse
+* was 8 % (tt) to 15 % (ss) over the up current. At vctrl 1.6 V it takes ~40 mV of the bank's ~0.2 V.
 XMpo vctrl rupb ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12
 XMpr vrep rup ps vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12
 * boost, I_cp/2: the drain switch pbst connects it to vctrl (pbst stays high when weak or rst).
-* Its device is L 0.3 (gate area 0.056 of 14 unit fingers: W 7.8 x L 0.3 = 2.3 um2 against 42 um2): with 14 unit fingers the gate charge it
-* traded with icp at each drain switching moved icp by 34 mV (+27 % on every leg for ns); now 3 mV.
-* Its ratio is set by W (measured +49 to +50 % at tt)
+* Its device is short (L 0.3, W 21.2: 6.4 um2 against the bank's 336 um2 of fingers), not 14 unit fingers:
+* 14 unit fingers with a drain switch trade their gate charge with icp at each switching and move every
+* leg's current for ns. Its ratio is set by W (I_cp/2 at vctrl 0.9 V: +52 to +56 % over the corners).
 XMps6 pc6 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=21 nf=14
-XMp6 pb6 icp pc6 vdd sky130_fd_pr__pfet_01v8 L=0.3 W=7.8 nf=2
+XMp6 pb6 icp pc6 vdd sky130_fd_pr__pfet_01v8 L=0.3 W=21.2 nf=2
 XMpb vctrl pbst pb6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4
-* ---------------- sink bank (nfet fingers W 1 L 1; supply-side switch 0.5 um a finger) ------------
+* ---------------- sink bank (nfet fingers W 8 L 2; supply-side switch W 0.5 a finger: ~3 mV at 7 uA) -----
+* core 7 fingers (W 56), strong 18 (W 144; mode pair W 8: ~5 mV at 130 uA with VGS ~1.5 V at vctrl 0.2 V),
+* k_N legs half a finger each (W 4 L 2)
 XMns1 nc1 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=7
-XMn1 ns vbn nc1 vss sky130_fd_pr__nfet_01v8 L=1 W=7 nf=7
+XMn1 ns vbn nc1 vss sky130_fd_pr__nfet_01v8 L=2 W=56 nf=7
 XMns2 nc2 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=18
-XMn2 nst vbn nc2 vss sky130_fd_pr__nfet_01v8 L=1 W=18 nf=18
+XMn2 nst vbn nc2 vss sky130_fd_pr__nfet_01v8 L=2 W=144 nf=18
 XMnm1 ns act nst vss sky130_fd_pr__nfet_01v8 L=0.15 W=8
 XMnm2 vrep actb nst vss sky130_fd_pr__nfet_01v8 L=0.15 W=8
 XMns3 nc3 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
-XMn3 nla vbn nc3 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5
+XMn3 nla vbn nc3 vss sky130_fd_pr__nfet_01v8 L=2 W=4
 XMnm3 ns ena nla vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XMnm4 vrep ena_b nla vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XMns4 nc4 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
-XMn4 nlb vbn nc4 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5
+XMn4 nlb vbn nc4 vss sky130_fd_pr__nfet_01v8 L=2 W=4
 XMnm5 ns enb nlb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XMnm6 vrep enb_b nlb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XMns5 nc5 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
-XMn5 nlc vbn nc5 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5
+XMn5 nlc vbn nc5 vss sky130_fd_pr__nfet_01v8 L=2 W=4
 XMnm7 ns enc nlc vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XMnm8 vrep enc_b nlc vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
-* steering pair: nfet L 0.15 W 10 (VGS ≥ 0.7 V at vctrl 1.1 V; sized for equal gate load with the pfets)
+* steering pair: nfet L 0.15 W 10: equal gate load with the pfet pair (W 12), so their switching charges
+* cancel; with VGS ~1.5 V at vctrl 0.2 V it drops ~10 mV at 120 uA (estimated)
 XMno vctrl rdn ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=10
 XMnr vrep rdnb ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=10
+* boost, I_cp/2, through the drain switch nbst: L 0.5 W 60 (30 um2 against the bank's 448 um2); L 0.5
+* rather than 0.3 so that its share follows the L 2 fingers over the corners (at L 0.3 it gave 0.38 of
+* I_cp at ff and 0.51 at ss; at L 0.5 and W 28, 0.22 and 0.24: W 60 scales that to ~0.5)
 XMns6 nc6 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=14
-XMn6 nb6 vbn nc6 vss sky130_fd_pr__nfet_01v8 L=0.3 W=6.45 nf=2
+XMn6 nb6 vbn nc6 vss sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=4
 XMnb vctrl nbst nb6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2
 * ---------------- loop capacitor: 2 x 0.365 pF MIM (2 fF/um2, 13.5 um squares), vctrl to vss ----------------
 * With the ~0.2 pF of gates on vctrl (lbias's pairs, the window comparator, this pump's drains) ~0.94 pF in
@@ -125,10 +141,20 @@ XMt1 tail vbt vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=4
 * vrep still follows at vctrl 0.667 V (ss window bottom) within 6 mV
 XMi1 oa inp tail vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4
 XMi2 vrep vrep tail vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=4
-* pfet mirror load (W 10 L 1: 2 uA/um, gm/ID ~7.5; its pole ~250 MHz, above the ~60 MHz unity gain
-* of gm 0.36 mS into 1 pF)
-XMl1 oa oa vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2
-XMl2 vrep oa vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2
+* low-VT pfet mirror load W 20 L 1 (1 uA/um): oa sits ~0.6 V under vdd, so the input pair stays
+* saturated up to vctrl ~1.6 V at tt (regular-VT W 10 held vrep under ~1.3 V)
+XMl1 oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=2
+XMl2 vrep oa vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=20 nf=2
+* pfet-input stage in parallel, for vctrl under the nfet stage's range (~0.65 V at ss): tail 40 uA
+* (XMbd's copy, W 20 = 4 x 5), pair W 40 L 1 (0.5 uA/um, weak inversion) with its tail node ~1 V (estimated)
+* at vctrl 0.2 V; low-VT nfet mirror load W 16 L 1 (1.25 uA/um) keeps the pair's drain
+* ~0.5 V under its tail. Both stages' outputs are currents into vrep: where one is out of its range its
+* tail starves and it adds nothing. vrep follows to within ~35 mV at vctrl 0.2 V.
+XMtp tailp ibc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4
+XMj1 oap inp tailp vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4
+XMj2 vrep vrep tailp vdd sky130_fd_pr__pfet_01v8 L=1 W=40 nf=4
+XMk1 oap oap vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2
+XMk2 vrep oap vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2
 * vrep hold capacitor 1 pF: a one-sided 500 ps pulse of 175 uA moves it by ~65 mV
 XCr vrep vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 * input select: vctrl normally, vmid in rst (transmission gates; no DC load on vmid)

@@ -1580,3 +1580,105 @@ cells), tt, start = -0.3 (code 7 at 1.318 V).
   and period at ff 99.3 -> 80.8 ps: these figures of a loop that rings after a disturbance move by that
   much with any small change, so a margin under ~1 point (min_pulse, overshoot) or ~20 ps (period at ff) is
   not a margin.
+
+## Design failures: the line's bias law, loads and band (design review RL-8 to RL-14; session of 2026-12-21, third)
+
+Block runs by hand under build/ (one folder a worker: build/lbias, build/band, build/line, build/loop for the
+four parts, build/lead for the whole-loop checks), each on the cells of its part with the others as landed
+before, one ngspice thread a run.
+
+- **lbias's law was flat from 0 to ~0.45 V and above ~1.4 V (RL-9).** Cause: one degenerated nfet pair,
+  linear only over the window, with a clamp below it; the forces then had to slew across a flat floor and
+  a flat top (the full-pump lower force swung the line to 1.29 T; the weak force could not pull in from
+  vctrl = 0). Fix: two degenerated pairs of opposite type, their currents summed in one diode: a pfet pair
+  (against 0.325 VDD) for the lower range and a folded nfet pair (against 0.84 VDD) for the upper, no clamp.
+  I_u's slope at 0.1 and 0.9 VDD is 1.06 and 0.86 of its slope at 0.5 VDD at tt, 1.19 and 0.73 at ss
+  (benches/unit/line_bias.sp, build/lbias/lb4-tt, lb4-ss); on lbias alone 0.92 / 0.98 at ff -40 C, 1.30 /
+  0.81 at ss -40 C, 1.01 / 0.90 at ff 125 C (build/lbias/dev/FINAL-*). The floor I_u(0)/I_u(vmid) is 0.589
+  tt, 0.679 ss 125 C, 0.531 ff -40 C.
+- **lbias: a pfet copy at a drain voltage unlike its diode's parted rise and fall (RL-10).** Cause: vn's
+  reference was a pfet copy into dn, whose VSD (VDD - vn - VGS of the follower) runs 0.2 V at ss -40 C to
+  0.67 V at ff 125 C against the diode's 0.85 to 0.5 V, while vp's reference was a parallel nfet copy of the
+  same sum: the two replicas parted by 1 to 15 %. A cascode with its gate on vn matched the drain voltages but
+  closed a second loop through the line: at ss -40 C the operating point latched with the nfet replicas at
+  2.6 times the pfet replicas. Fix: vp's reference is a copy of vn's replica (16 nfet leg units on vn with
+  their drains at the cells' x), so the pfet legs carry what the nfet legs carry at every vctrl, corner and
+  temperature (pfet over nfet replica 0.993 to 1.001 at the three corners and at ss -40 C and ff 125 C,
+  build/lbias/lb4-*, dev/FINAL-*). Cost: vp settles one loop time after vn.
+- **lbias: the degenerated pairs' nearly-off sides gave the law a slow tail.** Cause: near the end of its
+  range a pair's vctrl side is nearly off, and a vctrl step couples through its gate into a source that hangs
+  on Rd (40 % of the step left after ~1 ns with W 80 pairs; a fold node starved at ~2 uA added ~7 ns). Fix:
+  pairs W 16 / W 8, a standing 10 uA in the fold, a 0.1 pF MIM on the nfet pair's vctrl source, and the pairs'
+  meeting point at ~0.65 VDD, so vmid and the window's steps lie inside the pfet pair's range. A large step
+  (vctrl 1.8 to 0.45 V, build/lead/bs-tt) still takes ~7 ns to 10 % on vn and vp.
+- **lbias: vn and vp still settle in 2.1 / 3.7 ns at tt, 2.8 / 5.9 ns at ss, 1.7 / 2.9 ns at ff (10 %;
+  RL-11 asks 1.5 ns; build/lbias/lb4-tt, lb4-ss, lb4-ff-steps).** Cause: the V-to-I and its two mirror
+  nodes take ~1 ns; vn's loop is bounded by its follower's pole on the real line (it overshot 15 % with a
+  smaller damping capacitor), and vp's loop now sits behind vn's. Not fixed: more room above vn's follower
+  (a native-threshold follower or a lower vn) would let the mirror into dn be cascoded; pending
+  rl5-bias-settle. The damping capacitors are now W 6 L 4 (vn) and W 6 L 3 (vp) with true comments (they
+  were W 6 L 1.2 beside a comment of W 6 L 3).
+- **The line-bias block bench's temperature parameter was declared and never applied.** Cause: tset was a
+  parameter with no `option temp`; every "-40 / 125 C" figure from it was at the corner's temperature. Fix:
+  the bench sets the temperature before its analyses.
+- **cp's comment gave the boost device's gate area as 0.1 of 14 unit fingers; it is 0.056** (W 7.8 L 0.3,
+  2.3 um2, against 42 um2). Fixed in the comment.
+- **The loop gain after the new law: K_dl fell about 3.5 times (G/I_u at vmid ~0.45/V against ~1.5/V).**
+  Fix: the loop capacitor 0.94 pF (two MIM W 13.5 L 13.5 and the gates on vctrl) in place of 3.1 pF, the pump's
+  currents unchanged: model bench at tt beta 0.273, 0.258, 0.262, 0.292 for N = 8 to 5, 10.13, 9.50, 9.67,
+  10.98 MHz (build/lbias/signoff/amrift.sim.model, on the cell's earlier leg table of 8; 1, 2, 4, 8).
+- **The tap dummies were lighter than the flops they stood for (RL-12).** Cause: vcdl counted a dff clock pin
+  as a minimum gate pair (n 0.42 / p 0.42); a dff's clock pin is n 1.68 / p 1.68, so t2, t3, t4 and t6 ran 2 to
+  4 fF heavier (tap_spacing_systematic 9.1 ps tt, 13.8 ff). Fix: one load set on every tap (c0, t1..t8), made
+  of real copies where vcdl adds them: a whole dff (d low, outputs open), a minimum inverter (output open), a
+  combiner input, four fbmux inputs; the line-alone netlist of the benches' search and the top assembly's copy
+  on fb follow (real dff clock pins and inverters).
+- **N = 5 locked below vmid on the slowest code (RL-14).** Cause: a fixed leg of 8 units. A fixed leg of 7
+  with b3's leg 9 (the same 23 units) still read N = 5 on code 0 at 0.890 V, 10 mV below vmid, at tt with the
+  new lbias (band bench, vmid_uncrossed 1, build/lead/band-f7-tt), and 227 mV below it at 125 C: the line runs
+  ~10 % faster at 125 C there. Fix: a fixed leg of 6 units (codes 6 to 13 and 15 to 22 units; the largest
+  current step 16.7 %, code 0 to 1).
+- **A code within 30 mV of vmid for every N cannot be had from a 4-bit band with this law.** With I_u spanning
+  +-9 % over the window's +-0.2 V (4.4 % per 100 mV), 30 mV needs current steps of ~2.7 %; 16 codes at that
+  step span 1.49 times, against the ~3.3 to 3.7 times that N = 8 to 5 over the corners and temperatures need.
+  The floor (RL-2: a stage under 2 ns at vctrl = 0 on code 0 at ss) bounds I_0 to ~0.55 of I_u(vmid), so G/I_u
+  cannot be raised. Nearest-code distances at tt with the fixed leg of 7: 24, 17, 39, 10 mV (N = 8 to 5,
+  build/lead/band-f7-tt); the row band_vmid_cover stays open with this analysis.
+- **The band search's stand-in bias failed its operating point.** Cause: a B-source read a node inside a
+  subcircuit and divided by v(vdd), which source stepping takes to 0. Fix: VDD as a parameter.
+- **The cell's own rise-fall skew changes sign with temperature.** On code 0 at vctrl = 0 a stage's rising edge
+  runs 24 ps slower than its falling edge at tt, 298 ps slower at -40 C and 371 ps faster at 125 C (band bench
+  at the tt models, build/lead/band-f7-tt), and the 45 %-duty pulse is lost at the floor at both temperature
+  ends; lbias's replicas now match within 0.7 %, so the skew is the cell's (the pfet and nfet ramps to the sense
+  inverter's trip, and the trip itself, move apart with temperature). Not fixed: RL-10's second fix, vp set by a
+  loop that matches a replica cell's rise delay to its fall delay.
+- **Pull-in from 0.6 T stalls at 10 to 12 % (pullin bench, tt, long = 0: 10.16 % at N = 8, 12.43 % at
+  N = 5, build/lead/pullin-f7-tt).** Cause: with the linear law no code whose lock point lies inside the pump's
+  compliance reaches 0.6 T at a rail (a code locking at 0.4 V reaches ~0.67 T at 1.8 V), so the bench's search
+  starts on code 14 at 1.8 V, whose lock point lies near 0.1 V; the weak force slews vctrl down at ~0.17 V a
+  period, and below ~0.45 V the pump's sink leaves saturation and its dn pulses fade (vctrl falls ~70 mV a
+  period while the error moves 0.2 %). Not fixed: the pump's compliance to the law's range (sink fingers in
+  weak inversion, the replica amplifier's input range to ~0.2 V).
+- **The weak hold of the top assembly had two DC states, and the full-pump region force swung the line past
+  T.** Fix: every force of the lock detector drives the weak pump (weak = upper OR lower, no state); with
+  lbias linear to the rails the weak force keeps its slope at the floor.
+- **The period bench timed a loop that had not settled (RL-13).** Cause: 4 settle cycles at 25 ps, with the
+  per-cycle error still 0.27 to 1.04 % at cycles 5 to 9. Fix: 15 settle cycles at a 10 ps step: pp_err_ps
+  58.66 -> 4.00 ps at tt (the earlier figure from the clean-clone sign-off run of commit 919350a; build/loop/
+  period_tt_10p on the cells of commit a0f25c7), lock_err_max_pct 0.071; at 25 ps with the same 15 cycles
+  14.73 ps and 0.160 % (period_tt_25p): 10.7 ps apart, the 25 ps step's own edge wander.
+- **A transient's largest step cannot change mid-run in ngspice.** `option maxstep` while paused and then
+  `resume` ran on at the first step; a second `tran` starts again from time 0. So the period bench runs at
+  10 ps throughout (1140 CPU-s at tt against 669 at 25 ps).
+- **The taps bench stopped the run on a lost pulse, so a failing sample vanished instead of failing a row.**
+  Fix: pulse_lost counts lock points and search settings whose edge dies in the line, and the run carries on
+  (row taps_pulse_kept); only a lost code-8 search setting, with which no fit is possible, ends it after
+  printing pulse_lost.
+- **A 50 ps step in the taps bench moved its figures** (lock codes, lock_err_pct 0.8 -> up to 5.7 %,
+  build/loop/taps_50p_tt): it stays at 25 ps.
+- **band_overlap could not catch the planted fault line_no_b3 at every corner.** With b3's legs open codes 7
+  and 8 still shared 21.5 % of their ranges at tt (the earlier leg table). The fault now fails the band bench's
+  order row (nonmonotonic 3 at tt against 0 on the clean line, build/line/fault-band-tt), on a bench of a few
+  CPU-minutes a corner in place of the line bench's 19 CPU-minutes.
+- **At ff 125 C code 3 at the window's low end read faster than code 4 (739 against 779 ps, the old lbias;
+  build/line/band-ff-125).** Not explained; band_cover_order is judged at the three corners only.
