@@ -1,13 +1,13 @@
-* cp: replica-biased current-steering charge pump into the ~0.73 pF loop capacitor (cap_mim_m3_1, vctrl to vss).
+* cp: replica-biased current-steering charge pump into the ~0.68 pF loop capacitor (cap_mim_m3_1, vctrl to vss).
 * Source and sink are banks of equal fingers (one finger = I_icp/4) mirrored from the diode pfet on
 * icp; each steers its current either to vctrl (rupb low / rdn high) or to the dummy node vrep, which
 * a unity-gain amplifier (biased from ibc) holds at vctrl (two 5-transistor stages in parallel, nfet and
 * pfet input, so it follows from ~0.2 to ~1.6 V; within 10 mV over the window): the fingers keep their
 * drain voltage whichever way they steer, so little charge is shared when a switch closes, and up and dn
 * stay matched (DC currents within 1.8 % over 0.7 to 1.1 V at tt, ss and ff).
-* Main current I_cp = 7·k_N·I_icp: 25 fingers, plus three half-finger legs steered in by sel
-* (thermometer: s8 1.5, s7 1, s6 0.5, s5 0): k_N = 26.5, 26, 25.5, 25 / 28 = 0.946, 0.929, 0.911,
-* 0.893 (RL-4: beta ~ g_r k_N k (T - N t_b) G / C with lbias's seven icp leg units, k = 6.8 at the cells'
+* Main current I_cp = 7·k_N·I_icp: 25 fingers, plus legs A, B (half a finger each) and C (one and a half)
+* steered in by sel (thermometer: s8 2.5, s7 1, s6 0.5, s5 0): k_N = 27.5, 26, 25.5, 25 / 28 = 0.982, 0.929,
+* 0.911, 0.893 (N = 8 locks highest in the window, where G / I_u is lowest: leg C lifts its beta ~4 %) (RL-4: beta ~ g_r k_N k (T - N t_b) G / C with lbias's seven icp leg units, k = 6.8 at the cells'
 * x; the line's own gain rises 5 % from N = 8 to N = 5, which k_N flattens). lbias's law is now linear over
 * 0 to VDD with G / I_u ~0.43/V at vmid, 0.29 of the previous law's G: the capacitor is cut in that ratio
 * rather than k tripled, so the pump's current range stays as it was. vctrl now spans ~0.2 to ~1.6 V
@@ -64,7 +64,8 @@ XMps2 pc2 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=54 nf=18
 XMp2 pst icp pc2 vdd sky130_fd_pr__pfet_01v8 L=1 W=216 nf=18
 XMpm1 ps actb pst vdd sky130_fd_pr__pfet_01v8 L=0.15 W=48
 XMpm2 vrep act pst vdd sky130_fd_pr__pfet_01v8 L=0.15 W=48
-* k_N legs, half a finger each (W 6 L 1; supply switch W 3, mode switches W 1 at ~3 uA), thermometer: A with s6, s7 or s8; B with s7 or s8; C with s8
+* k_N legs A and B half a finger each (W 6 L 1; supply switch W 3, mode switches W 1 at ~3 uA), C three half
+* fingers (W 18, its switches W 9 and W 3); thermometer: A with s6, s7 or s8; B with s7 or s8; C with s8
 XMps3 pc3 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
 XMp3 pla icp pc3 vdd sky130_fd_pr__pfet_01v8 L=1 W=6
 XMpm3 ps ena_b pla vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
@@ -73,10 +74,10 @@ XMps4 pc4 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
 XMp4 plb icp pc4 vdd sky130_fd_pr__pfet_01v8 L=1 W=6
 XMpm5 ps enb_b plb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMpm6 vrep enb plb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
-XMps5 pc5 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
-XMp5 plc icp pc5 vdd sky130_fd_pr__pfet_01v8 L=1 W=6
-XMpm7 ps enc_b plc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
-XMpm8 vrep enc plc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMps5 pc5 rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=3
+XMp5 plc icp pc5 vdd sky130_fd_pr__pfet_01v8 L=1 W=18 nf=3
+XMpm7 ps enc_b plc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
+XMpm8 vrep enc plc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
 * steering pair: pfet L 0.15 W 12, its gate (12.6 fF) equal to the nfet pair's (W 10, 12.7 fF). Not
 * wider: the reshaper's output stages are sized for this load, and with W 24 / 20 their slower edges
 * let the wide sink bank's node ns move at each switching: the dn current 130 to 190 ps into a pulse
@@ -92,7 +93,7 @@ XMp6 pb6 icp pc6 vdd sky130_fd_pr__pfet_01v8 L=0.3 W=21.2 nf=2
 XMpb vctrl pbst pb6 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4
 * ---------------- sink bank (nfet fingers W 8 L 2; supply-side switch W 0.5 a finger: ~3 mV at 7 uA) -----
 * core 7 fingers (W 56), strong 18 (W 144; mode pair W 8: ~5 mV at 130 uA with VGS ~1.5 V at vctrl 0.2 V),
-* k_N legs half a finger each (W 4 L 2)
+* k_N legs A and B half a finger each (W 4 L 2), C three half fingers (W 12)
 XMns1 nc1 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=7
 XMn1 ns vbn nc1 vss sky130_fd_pr__nfet_01v8 L=2 W=56 nf=7
 XMns2 nc2 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=18
@@ -107,10 +108,10 @@ XMns4 nc4 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XMn4 nlb vbn nc4 vss sky130_fd_pr__nfet_01v8 L=2 W=4
 XMnm5 ns enb nlb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XMnm6 vrep enb_b nlb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
-XMns5 nc5 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
-XMn5 nlc vbn nc5 vss sky130_fd_pr__nfet_01v8 L=2 W=4
-XMnm7 ns enc nlc vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
-XMnm8 vrep enc_b nlc vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+XMns5 nc5 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=3
+XMn5 nlc vbn nc5 vss sky130_fd_pr__nfet_01v8 L=2 W=12 nf=3
+XMnm7 ns enc nlc vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
+XMnm8 vrep enc_b nlc vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
 * steering pair: nfet L 0.15 W 10: equal gate load with the pfet pair (W 12), so their switching charges
 * cancel; with VGS ~1.5 V at vctrl 0.2 V it drops ~10 mV at 120 uA (estimated)
 XMno vctrl rdn ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=10
@@ -121,12 +122,13 @@ XMnr vrep rdnb ns vss sky130_fd_pr__nfet_01v8 L=0.15 W=10
 XMns6 nc6 rstb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=14
 XMn6 nb6 vbn nc6 vss sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=4
 XMnb vctrl nbst nb6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2
-* ---------------- loop capacitor: 2 x 0.365 pF MIM (2 fF/um2, 13.5 um squares), vctrl to vss ----------------
-* With the ~0.2 pF of gates on vctrl (lbias's pairs, the window comparator, this pump's drains) ~0.94 pF in
-* all: 0.29 of the previous 3 pF plus its ~0.25 pF of gates, as lbias's G at the lock points is 0.29 of the
-* previous law's (benches/unit/line_bias.sp, build/lb2-tt: 1.26 against 4.4 nA/V a unit)
-XC1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5
-XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5
+* ---------------- loop capacitor: 2 x 0.34 pF MIM (2 fF/um2, 13 um squares), vctrl to vss ----------------
+* With the ~0.2 pF of gates on vctrl (lbias's pairs, the window comparator, this pump's drains) ~0.88 pF in
+* all: lbias's G at the lock points is ~0.29 of the previous law's, so the capacitor is cut in about that
+* ratio from the previous 3 pF, and ~6 % more for the charge slope that the wide compliance fingers give
+* up (~3 %) and to bring beta at N = 8, which locks highest in the window, up to ~0.25 at tt
+XC1 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=13 L=13
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=13 L=13
 * ---------------- replica amplifier: vrep follows vctrl (vmid in rst) ----------------
 * ibc diode (10 uA, gm/ID ~8 at W 5 L 1) and its copy into the nfet diode vbt (10 uA, W 1.4 L 1)
 XMbd ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5
@@ -135,7 +137,7 @@ XMbn vbt vbt vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.4
 * tail 40 uA (4x): the amplifier must return vrep after a one-sided pulse, when 175 uA of the idle
 * branch went into or out of vrep (at 10 uA vrep fell to 0.1 V in a 2 ns pulse and took 10 ns to
 * recover); in rst it charged the previous 3 pF from 0 V to vmid - 10 mV in 138 ns (tt; not measured on
-* the present ~0.94 pF)
+* the present ~0.88 pF)
 XMt1 tail vbt vss vss sky130_fd_pr__nfet_01v8 L=1 W=5.6 nf=4
 * input pair: 20 uA each at ~0.5 uA/um (gm/ID ~18, W 40 L 1): weak inversion keeps VGS ~0.6 V, so
 * vrep still follows at vctrl 0.667 V (ss window bottom) within 6 mV
@@ -242,7 +244,7 @@ XMd14 nbst bonb nb2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3
 * ---------------- boost limit: no boost once up or dn has lasted about 1 period ----------------
 * A PFD pulse lasts under a period; the lock detector's own upper or lower force holds up or dn for
 * periods. Boosted, a held force moves vctrl 1.5 I_cp x T / C a period (0.44 V at vmid with the previous 3 pF
-* and law; ~1.4 V with ~0.94 pF, the same step of delay on the present law's 0.29 G), and the
+* and law; ~1.5 V with ~0.88 pF, the same step of delay on the present law's 0.29 G), and the
 * loop model at ff (edges_in_a, a 7 -> 6 change from lock points 30 mV inside opposite window
 * edges) cycled between upper and lower on it; without boost after the first ~5 ns it settles, and a
 * pull-in from vctrl = 0 at tt still meets cycle 15. Timer: tc charges from a copy of ibc (10 uA)

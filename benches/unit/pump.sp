@@ -4,7 +4,7 @@ pump: pfd + reshaper + cp charge per reference cycle Q(e), static phase offset, 
 * Q(e): e = t_fb - t_refd (e > 0: fb late, line too slow, up). Each run holds vctrl at a set level
 * through an ideal switch for a first (priming) reference cycle, releases it 2.8 ns after the first
 * edges, lets the second cycle act and reads the change of vctrl one period later (5 ns to 10 ns):
-* Q = 0.94 pF x dV (fC; the loop capacitor, two MIM W 13.5 L 13.5, with the gates on vctrl). Slopes are dQ/de in uA (fC per ns of error). g_r = slope at 0 over the mean
+* Q = 0.88 pF x dV (fC; the loop capacitor, two MIM W 13 L 13, with the gates on vctrl). Slopes are dQ/de in uA (fC per ns of error). g_r = slope at 0 over the mean
 * of the held up and dn currents (g_r_ceff: the same with the capacitance measured from the weak
 * current, which the slow and fast corners move by about 10 %). spe: the e of zero net charge, interpolated between -20, 0 and
 * +20 ps, at vctrl 0.70, 0.90, 1.10 V. Held currents: upper (lower) forced for 2.6 ns with vctrl
@@ -68,7 +68,7 @@ Xcp rup rupb rdn rdnb weak icp ibc rst vmid s5 s6 s7 s8 vctrl vdd 0 cp
 set noaskquit
 * bookkeeping vectors live in the const plot (created before the first run)
 let fails = 0
-let cl = 0.94e-12
+let cl = 0.88e-12
 let s0 = 0
 let sp = 0
 let sn = 0
@@ -308,7 +308,7 @@ echo "i_weak_dn_ua = $&iwd"
 let wr = (iwu + iwd)/(iv[1] + iv[4])
 echo "weak_over_icp = $&wr"
 * effective loop capacitance: the weak up current for 2.6 ns into the free vctrl (hold opens at
-* 2.9 ns, after the first cycle's pulses); g_r_ceff is g_r with this capacitance instead of 0.94 pF
+* 2.9 ns, after the first cycle's pulses); g_r_ceff is g_r with this capacitance instead of 0.88 pF
 alter @vupx[pulse] = [ 0 1 3n 30p 30p 2.6n 100n ]
 alter @vlox[pulse] = [ 0 0 3n 30p 30p 2.6n 100n ]
 alter @vhold[pulse] = [ 1 0 2.9n 10p 10p 100n 200n ]
@@ -325,7 +325,7 @@ if vb < -1e29
 end
 let ceff = iwu*1e-6*2.6e-9/(vb - va)*1e12
 echo "c_eff_pf = $&ceff"
-let grc = s0*ceff/0.94/icpm
+let grc = s0*ceff/0.88/icpm
 echo "g_r_ceff = $&grc"
 * force kick as in a factor change: weak rises with the force (2.9 ns), the force lasts T/2
 * (3.0 to 5.5 ns) into the free vctrl; charge over that expected from the held weak current

@@ -32,7 +32,7 @@ The project's own electrical conventions for the ports of the blocks in the arch
   vctrl (I_u = I_0 + G·vctrl, G flat over the window).
 - cp: main current I_cp = 7·k_N·I_icp (≈ 175 µA at vmid, tt) with k_N chosen by sel to flatten β
   over N: k_N = (T − 8·t_b)/(T − N·t_b) with the line's t_b; boost +50 % while up or dn lasts over
-  0.05·T; `weak` high: drive at I_cp/4 without boost. Loop capacitor ~0.73 pF cap_mim_m3_1 (0.94 pF with the gates on vctrl) inside cp
+  0.05·T; `weak` high: drive at I_cp/4 without boost. Loop capacitor ~0.68 pF cap_mim_m3_1 (~0.88 pF with the gates on vctrl) inside cp
   from vctrl to vss.
 
 ## Timing paths
