@@ -1682,3 +1682,29 @@ before, one ngspice thread a run.
   CPU-minutes a corner in place of the line bench's 19 CPU-minutes.
 - **At ff 125 C code 3 at the window's low end read faster than code 4 (739 against 779 ps, the old lbias;
   build/line/band-ff-125).** Not explained; band_cover_order is judged at the three corners only.
+- **The pump's output compliance ended inside the line bias's range.** Cause: sink fingers W 1 L 1 and
+  source fingers W 3 L 1 (moderate inversion) with supply and mode switches sized for the window, and a
+  replica amplifier with one nfet-input stage (vrep off by +363 / -315 mV at vctrl 0.2 / 1.6 V, tt): dn fell
+  10 % under its window value below 0.24 V (tt) / 0.29 V (ss), up above 1.56 / 1.43 V (benches/unit/
+  pump_range.sp, build/cp/r0-*). With the linear law a start at 0.7 T needs a code whose lock point lies
+  near 0.4 V, and the loop from there crawled (loop bench at tt from -0.3: err15 5.7 %, the clean-clone
+  sign-off run of commit 94bd92b; pull-in from 0.6 T 10 to 12 %). Fix: source fingers W 12 L 1, sink fingers
+  W 8 L 2 (near weak inversion; at L 1 the dn current rose 1.6 % across the window), supply switches W 3 a
+  finger, mode pair W 48, a pfet-input stage beside the amplifier's nfet stage: up and dn within 10 % from
+  0.15 to 1.64 V at tt and ff; at ss up falls 10 % at 1.52 V (0.11 V across the source at vctrl 1.6 V and
+  VDD 1.71 V; build/cp/r6-*). Cost (benches/unit/pump.sp, build/cp/pump6-*): the zero-error pulse pair's
+  charge moved (static offset up to 7.8 ps tt, 11.8 ss, 9.2 ff, against 6.3 at tt before), the held dn runs
+  4.5 to 6.7 % over up 130 to 190 ps into a pulse (a transient of the wide sink node; the DC currents agree
+  within 1.8 %), the weak force's charge a switch ~30 % larger, and the charge slope ~3 % lower.
+- **Wider steering switches pushed charge into vctrl.** Tried pfet W 24 / nfet W 20 (less drop at 1.6 V): on
+  the reshaper's edges the held dn came out 8 % (tt) to 15 % (ss) over up (build/cp/pump5-*). The pairs stay
+  W 12 / W 10.
+- **The pump bench computed charge on 3 pF while its vctrl carried ~0.8 pF**, so its q and slope figures were
+  3.7 times the charge (ratios and offsets were right). Fix: the bench's capacitance is the loop capacitor's.
+- **The loop gain at N = 8 fell under bandwidth_typical (8.78 MHz at tt, beta 0.241; 9.65 to 9.87 MHz at
+  N = 7 to 5; the clean-clone sign-off run of commit 94bd92b).** Cause: N = 8 locks highest in the window
+  (0.946 V at tt), where G/I_u is lowest, and the pump's new fingers cost ~3 % of charge slope. Fix: the loop
+  capacitor 0.88 pF (two MIM W 13 L 13) and N = 8's k_N leg C three half fingers (k_8 27.5/28).
+- **Runs beyond the machine's memory (the session's own block runs beside a sign-off run) were killed by the
+  kernel, and band runs timed out at 10 minutes under that load.** Fix: one sign-off run at a time on the
+  machine; the band bench's time-out 20 minutes.
