@@ -24,51 +24,54 @@ lands in harmonic or stuck lock, with one PFD and one pump.
 
 ## Results
 
-The clean-clone sign-off run of commit 919350a (`.ci/run` with an empty HOME, a swap file, eight
+The clean-clone sign-off run of commit 71e545c (`.ci/run` with an empty HOME, a swap file, eight
 sign-off runs at a time on eight cores), read from its run folders
-(`build/signoff/amrift/spec/BENCH/CORNER/`) and its table (`spec/table.md`). Its spec check passed 27 of
-45 items after 3,143 s; three of the four planted faults were caught (logic_swreq_same_tick and logic_exits_unmasked fail logic_tests; line_no_b3 fails band_overlap at ss, -5.9 %); lockdet_no_force is pending: its faulted copy settles at 2 T (98.93 %), but the clean row fails too (pullin_beyond_2t, 3.11 %). The run's last line: SIGNOFF FAIL (not signed off), after 73 min 47 s (434 CPU-min), because period_error at ff (99.31 ps) was not yet on the pending list.
-Since that run only the docs and `signoff/pending` changed: the pending list is now true to it (every
-item that failed is listed, and every listed item failed), so a run with the same figures ends SIGNOFF
-OPEN (checked against the run's report.json; not rerun).
+(`build/signoff/amrift/spec/BENCH/CORNER/`) and its report (`report.json`). Its spec check passed 30 of 55
+items after 3,907 s and was OPEN (every item that failed was on the pending list); the planted faults:
+logic_swreq_same_tick and logic_exits_unmasked fail logic_tests, line_no_b3 fails band_cover_order on the
+band bench (now caught), lockdet_no_force is pending (its row, pullin_beyond_2t, fails without the fault
+too). Its last line read SIGNOFF FAIL, after 76 min 27 s (512 CPU-min of user time), for one reason: the
+pending row of fault line_no_b3, under which nothing failed any more. The commit after it removes that
+row and the four spec rows that had come to pass (lock_typical, bandwidth_typical, bandwidth,
+band_cover_order) and gives every pending row that run's figures; the clean-clone run of that commit is
+named in the issue's closing note.
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
-| factors_lock: factors missed (0) | **1** | 0 | **2** |
-| band_fast: fastest stage (<= 590 ps) | 380.2 | 468.1 | 322.6 |
-| band_slow: slowest stage (>= 1060 ps) | 1312.0 | 1276.5 | 1245.7 |
-| band_overlap (>= 10 %) | 88.2 | 85.3 | 89.9 |
-| tap_spacing: worst of 30 samples (<= 35 ps) | **127.0** (29 of 30 miss) | **148.5** (30 of 30) | not asked |
-| static_phase_error (<= 50 ps) | 9.3 | 16.9 | 6.36 |
-| lock_typical, switch_lock: err15 from +0.3 / -0.3 (<= 2 %) | 0.26 / 0.51 | 0.81 / **stopped** (4.02) | 0.51 / 1.66 |
-| switch_relock: err45 from +0.3 / -0.3 (<= 2 %) | 0.32 / 0.03 | 0.20 / (0.33) | 0.23 / 0.55 |
-| switch_min_pulse from +0.3 / -0.3 (>= 40 %) | 44.17 / 40.01 | **39.46** / (29.52) | 43.86 / 43.60 |
+| factors_lock: factors missed (0) | 0 | 0 | **2** |
+| band_fast: fastest stage (<= 590 ps) | 430.2 | 513.2 | 358.4 |
+| band_slow: slowest stage (>= 1060 ps) | 1234.0 | 1316.1 | 1079.1 |
+| band_overlap (>= 10 %) | 17.66 | **8.20** | 15.84 |
+| tap_spacing: worst of 30 samples (<= 35 ps) | **111.3** | **136.3** (55 of 60 miss) | not asked |
+| static_phase_error (<= 50 ps) | 14.6 | 19.4 | 13.5 |
+| lock_typical, switch_lock: err15 from +0.3 / -0.3 (<= 2 %) | 0.04 / 1.31 | 1.47 / **stopped** (3.98) | 1.01 / **2.04** |
+| switch_relock: err45 from +0.3 / -0.3 (<= 2 %) | 0.33 / 0.06 | 0.14 / (0.14) | 0.08 / 0.76 |
+| switch_min_pulse from +0.3 / -0.3 (>= 40 %) | **38.50 / 20.97** | **36.01** / (23.06) | **34.96 / 12.86** |
 | switch_false_lock (0) | 0 / 0 | 0 / (0) | 0 / 0 |
-| loop start (code, delay) from +0.3 / -0.3 | 6, 1.2985 T / 7, 0.6995 T | 8, 1.2954 T / 15, **0.7145 T** | 4, 1.2957 T / 4, 0.7045 T |
-| period_error: pp over 80 periods (<= 90 ps) | 58.66 | 9.64 | **99.31** |
-| power at 800 MHz (<= 16 mW, tt) | 6.24 | | |
-| duty_cycle (48 to 52 %, stretch, tt) | 49.83 | | |
-| bandwidth, N = 8 / 7 / 6 / 5 (<= 20 MHz) | 9.76 / 9.83 / 10.02 / 10.15 | 6.11 / 6.53 / 6.96 / 7.32 | 16.25 / 17.62 / 18.32 / 18.32 |
-| bandwidth_typical (9 to 11 MHz, tt) | 9.76 to 10.15 | | |
-| band_search: failed stage counts (0) | **1** | **1** | **1** |
-| relock_time (<= 200 ns) | 129.9 | 149.9 | 124.9 |
-| random_jitter (<= 10 ps, stretch 7) | 6.82 | 6.12 | 6.57 |
-| model_match (<= 20 %) | 2.57 | 6.30 | 11.67 |
+| loop start from +0.3 / -0.3 (code, delay) | 7, 1.2975 T / 11, 0.6953 T | 9, 1.3002 T / 15, **0.7606 T** | 5, 1.2985 T / 7, 0.6986 T |
+| period_error: pp over 80 periods, 15 settle cycles, 10 ps step (<= 90 ps) | 1.95 | 1.30 | 1.84 |
+| power at 800 MHz (<= 16 mW, tt) | 6.80 | | |
+| duty_cycle (48 to 52 %, stretch, tt) | 50.11 | | |
+| bandwidth, N = 8 / 7 / 6 / 5 (<= 20 MHz) | 9.07 / 9.68 / 9.93 / 9.89 | 5.59 / 5.89 / 6.86 / 6.81 | 15.05 / 15.32 / 17.21 / 17.37 |
+| bandwidth_typical (9 to 11 MHz, tt) | 9.07 to 9.93 | | |
+| band_search: failed stage counts (0) | 0 | 0 | **1** |
+| relock_time (<= 200 ns) | 99.9 | 109.9 | 104.9 |
+| random_jitter (<= 10 ps, stretch 7) | 6.31 | 5.77 | 6.37 |
+| model_match (<= 20 %) | 6.66 | 4.87 | 18.16 |
 | logic_tests: failed (0) | 0 of 24 | | |
 | flow_setup, flow_hold, flow_violations | **not built** (issue "The logic's OpenROAD flow") | | |
 
-lock_typical (the typical corner, both starts) is met on the true delay. Figures in parentheses come
-from the run that stopped with an error: the start = -0.3 run at ss, where no code gives 0.7 T (code
-15 at the rail reads 0.7145 T); sign-off counts every row of a stopped run as unmeasured. A start that
-the band search's code cannot reach is now sought on the code that reaches it (tt: code 7, ff: the band
-code 4 reaches it). The project's own rows: loop_overshoot misses at tt from -0.3 (29.1 %: the lock
-detector's lower force, now on the full pump, swings the line to 1.29 T before the PFD takes over);
-the pull-in rows miss from vctrl = 0 at N = 8 (59.6 %) and from 2.2 T (3.11 %), because the top
-assembly's new hold of the pump's weak input came up set at the operating point in those runs
-(`signoff/pending`, pullin_lock; the fix is kept in `doc/attempts/weak-hold-reset.patch`); the other
-three pull-in runs meet (0.15, 0.51, 1.20 %); the switch window, restart and line rows are met except
-the lock detector's region order at ss, the line's floor at tt and ss and the systematic tap spacing.
-Unmet rows, with their reasons and the attempts so far, are in `signoff/pending`.
+Figures in parentheses come from the run that stopped with an error (the start = -0.3 run at ss, where no
+code gives 0.7 T: code 15 at the rail reads 0.7606 T); sign-off counts every row of a stopped run as
+unmeasured. The project's own rows: met are loop_start_high, the switch window and restart rows, the
+lock detector's checked regions and lower edge, band_monotonic, band_cover_order, iu_slope_ends (lbias's
+slope at 0.1 and 0.9 VDD over its middle's: 0.87 / 0.76 / 0.96), taps_pulse_kept (no sample of 60 loses
+the pulse) and lock_quiet (0.059 / 0.075 / 0.049 % over period_error's window); missed are loop_overshoot
+(2.04 % at ff from -0.3), loop_start_low (ss), the pull-in rows (0.40 / 0.70 % from vctrl = 0, 4.48 /
+3.08 % from 0.6 T, 25.47 % from 2.2 T at tt), the lock detector's region order at ss and ff, the line's floor
+at ss and ff, the extraction margin at ss (641.6 ps), the systematic tap spacing (8.52 / 1.34 / 16.34 ps),
+and the band's cover within 30 mV of vmid (31 to 324 mV; with this law a 4-bit band cannot give it:
+`signoff/pending`). Unmet rows, with their reasons and attempts, are in `signoff/pending`.
 
 ## Datasheet
 
@@ -79,9 +82,12 @@ lock transient (`doc/lock_transient.png`).
 ## Commands
 
 - `make lock`: the main job. The whole transistor loop at typical from both starts (row
-  lock_typical, bench `loop`), and the plot of its lock transient, `doc/lock_transient.png`.
+  lock_typical, bench `loop`), and the plot of its lock transient, `doc/lock_transient.png`. It prints
+  every row of the loop bench with its verdict and draws the plot whatever they are; it fails only when a
+  simulation fails (no figures) or lock_typical is not met from both starts.
 - `make test`: the test command. `signoff run signoff/amrift.toml`, then the list of open items
   (`signoff/pending`). It passes on SIGNOFF OPEN (everything that failed is on the pending list).
+  `.ci/run` sets up, runs it, and prints the run's CPU-minutes and wall minutes.
 
 Both set up what they use on a fresh machine (`tools/setup.sh`: Debian packages where missing, and a
 venv `.venv` with the pip packages of `tools/requirements.txt`). Other targets: `make behav` (the
@@ -99,8 +105,9 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
   size beside the device); `cells/amrift.spice` is the top assembly that the decks include.
   `doc/interfaces.md` holds the project's port conventions.
 - `benches/`: plain ngspice decks, each a bench of the sign-off configuration: `loop.sp`,
-  `pullin.sp`, `period.sp` (the whole loop; their shared control scripts in `benches/lib/`),
-  `line.sp`, `taps.sp`, `spe.sp`, `restart.sp` (generated by `benches/gen/restart.py` from
+  `pullin.sp`, `period.sp` (the whole loop; their shared control scripts in `benches/lib/`, the delay
+  cell's leg table in `benches/lib/legs.inc`), `line.sp`, `band.sp` (the band's cover about vmid and the
+  line's ends at the corners and at -40 and 125 C), `taps.sp`, `spe.sp`, `restart.sp` (generated by `benches/gen/restart.py` from
   `benches/gen/restart.tpl.sp`), `switchwin.sp`. `benches/unit/` holds each block's own bench, run
   with `benches/unit.sh DECK CORNER RUNDIR`; `loop_behav.sp` is the behavioural loop, and
   `benches/behav/` the behavioural stand-ins (`benches/swap.py` runs the loop with any set of blocks
@@ -121,33 +128,35 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 
 ## Bench times
 
-CPU time of one run on one core (`/usr/bin/time -v signoff sim ... -j 1`, runs named; the machine's 8
-cores were shared by up to 11 runs, so these are upper bounds within about 15 %), against the
-architecture's budget:
+CPU time of one run on one core, as each bench prints it (run_cpu_s, line_cpu_s, band_cpu_s, taps_cpu_s,
+benches/lib/cputime.sh) in the clean-clone sign-off run of commit 71e545c (eight runs at a time on eight
+cores, nothing else on the machine), against the architecture's budget; benches that print no time carry
+the figures of earlier runs, named:
 
 | bench | runs in CI | CPU a run | budget |
 |---|---|---|---|
-| loop | 3 corners x 2 starts | 1078 to 1103 s tt, 1028 to 1034 s ss, 1516 to 1637 s ff (the clean-clone run of commit 919350a, eight runs at a time), of which the search on the line alone 140 to 218 s (13 to 21 edges) | 15 min a run at tt (RL-6; pending) |
-| pullin | 5 at tt, and the fault's run | 586 s (N = 8, long = 0, build/cost-loop/after-pullin-n8l0; 691 s before) | 8 min |
-| period | 3 corners | 716 s tt, 1213 s ff (build/cost-loop/before-period-*), 779 s ss | 8 min |
-| switchwin | 3 corners | 444 / 460 / 533 s (tt / ss / ff, build/cost-sw/sw_new_*; 970 and 1066 s at tt and ff at the old 10 ps step) | none set |
-| restart | 3 corners | 409 s tt, 425 s ff (build/cost-sw/rs_new_*) | 7 min |
-| line | 3 corners, and the fault's 3 | 618 s tt, 624 s ss (build/cost-line/new_line_tt, exp/ls_ss; 679 and 675 s before) | 10 min |
-| taps | 30 samples at tt and 30 at ss | 84 to 88 s a sample at tt, 81 to 86 at ss (build/cost-line/final_taps_tt, v2_taps_ss; 99 s before) | 90 s a sample |
-| spe | 3 corners | 343 s tt (build/cost-sw/spe_base_tt) | 5 min |
-| model | 3 corners | 8.7 to 9.8 min tt, 10.4 ff (build/cost-model/after*_model_*; 10.8 and 12.6 before) | 10 min |
-| compare | 3 corners | 14.2 min tt, 25.0 ff (build/cost-model/after_compare_*), of which the whole-loop deck 11.7 and 21.2 | 18 min |
+| loop | 3 corners x 2 starts | 1050 to 1141 s tt, 972 to 983 s ss, 1591 to 1776 s ff, of which the search on the line alone 149 to 340 s | 10 CPU-min a run at tt (RL-6; pending rl6-bench-time) |
+| pullin | 5 at tt, and the fault's run | 437 to 491 s | 8 min |
+| period | 3 corners | 1340 s tt, 1270 s ss, 1739 s ff (15 settle cycles and 80 periods at a 10 ps step) | 8 min |
+| band | 3 corners and 4 temperature ends, and the fault's 3 | 382 to 553 s | none set |
+| line | 3 corners | 656 s tt, 592 s ss, 868 s ff | 10 min |
+| taps | 30 samples at tt and 30 at ss | 45 to 88 s a sample | 90 s a sample |
+| switchwin | 3 corners | 444 / 460 / 533 s (tt / ss / ff, build/cost-sw/sw_new_*, an earlier session) | none set |
+| restart | 3 corners | 409 s tt, 425 s ff (build/cost-sw/rs_new_*, an earlier session) | 7 min |
+| spe | 3 corners | 343 s tt (build/cost-sw/spe_base_tt, an earlier session) | 5 min |
+| model | 3 corners | 8.7 to 9.8 min tt, 10.4 ff (build/cost-model/after*_model_*, an earlier session) | 10 min |
+| compare | 3 corners | 14.2 min tt, 25.0 ff (build/cost-model/after_compare_*, an earlier session) | 18 min |
 | logic | once | about 22 s | none set |
 
 Memory: a whole-loop run (loop, pullin, period) holds ~3.1 GB and compare's deck ~2.1 GB, the kit's
 transistors being subcircuits whose 48 binned model cards are copied for every instance (~1 MB a
-device); while it simulates, a whole-loop run touches ~0.7 GB of that (the kernel's referenced pages
-over 30 s, build/lead). `.ci/run` therefore adds a 16 GB swap file where it can (root, none on yet),
-and the test command runs as many sign-off runs at a time as there are cores and memory with swap
-holds at 3.6 GB a run (`tools/jobs.sh`: 8 on this machine with the swap file, 6 without).
+device); while it simulates, a whole-loop run touches ~0.7 GB of that. `.ci/run` therefore adds a 16 GB
+swap file where it can (root, none on yet), and the test command runs as many sign-off runs at a time as
+there are cores and memory with swap holds at 3.6 GB a run (`tools/jobs.sh`: 8 on this machine with the
+swap file, 6 without). Sixteen runs at a time (a sign-off run and block runs beside it) ran this 23 GB
+machine and its swap out of memory: run one sign-off run at a time.
 
-CI: the clean-clone run of commit 919350a took 73 min 47 s on eight cores (434 CPU-min of user time; nothing else ran on
-the machine but two of this session's pull-in runs in its last four minutes): the spec check 52.4 min, then the planted faults 20.1 min. The whole-loop runs took 17 to
-18 CPU-min at tt and ss and 25 to 27 at ff (run_cpu_s, 1028 to 1637 s), against RL-6's 15 (pending
-rl6-bench-time). The run of commit 37b3ffd took 111 min 42 s, with another part's runs sharing the
-cores for about an hour.
+CI: the clean-clone run of commit 71e545c took 76 min 27 s on eight cores and 512 CPU-min of user time
+(measured then with `/usr/bin/time -v` around `.ci/run`, which now prints both itself at its end; the
+spec check 65.1 min, the planted faults 10.8 min), over the 75 minutes and far over the ~220 CPU-min that a 2-core machine's 120 minutes hold
+(pending rl6-bench-time).

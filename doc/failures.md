@@ -1125,7 +1125,7 @@ their helpers wrote them (runs under `build/<part>/` on this machine, one ngspic
   times the window's), so the start alone does not make the row.
 
 
-### lbias above the window, second attempt (settling; not taken into the product: doc/attempts/lbias-i3-rev2.patch)
+### lbias above the window, second attempt (settling; not taken into the product: doc/attempts/lbias-i3-rev2.patch, in git up to commit 71e545c)
 
 - **The first I3 revision (build/line/lbias-try.spice) settled in tens of ns after vctrl steps above the window,
   and turned off on a ~100 ns tail.** Runs: the loop bench at tt, start = -0.3 (build/lead/rev-loop-tt_025C_1v80:
@@ -1357,7 +1357,7 @@ c9c9b7e, benches/lib/search.ctl with the code step below.
   flat top costs: the error stays at 28.4 % for 9 cycles while vctrl slews across the flat stretch, and
   cycle 15 reads 19.9 % (from 0.80 T on code 8, 3.83 %). Cause: lbias's flat I_u above ~1.4 V (the
   design review's RL-2 at the other end). Fix: open; lbias with a pair above the window
-  (doc/attempts/lbias-i3-rev2.patch, reach 0.686 T at ss) is the candidate, with the search's trials after a
+  (doc/attempts/lbias-i3-rev2.patch in git up to commit 71e545c, reach 0.686 T at ss) is the candidate, with the search's trials after a
   rail trial (its nb tail).
 - **pullin n = 8 from 0.6 T at tt: on code 11 at 1.748 V (0.609 T, within the bench's 1 %), err15 7.61 %**
   (build/lead/s5/pullin-n8-l0b): the same flat top, 6 cycles at 39 % before the delay moves. Before the code
@@ -1556,7 +1556,7 @@ cells), tt, start = -0.3 (code 7 at 1.318 V).
   and the pair weakb = NOR3(fup, fdn, h), h = NOR2(weakb, fn) is a latch with no input; the operating point
   took weak = 1, and the region force ran at I_cp/4. The note above ("one state") held only with no force
   at DC. Fix (not in the product: no clean-clone run of it could be made in the session): h = NOR3(weakb,
-  fn, not retime_rn), so the hold starts cleared in the logic's reset (doc/attempts/weak-hold-reset.patch).
+  fn, not retime_rn), so the hold starts cleared in the logic's reset (doc/attempts/weak-hold-reset.patch, in git up to commit 71e545c; the hold itself went in commit 94bd92b).
   In a copy of the tree with it (build/lead/s5/wt5, signoff sim pullin at tt): from vctrl = 0 at N = 8
   err15 1.02 % (build/lead/s5/wr-pullin-n8-l1), from 2.19 T on code 1 1.04 % (wr-pullin-n8-l2); the loop,
   period and other benches were not run with it.
