@@ -1,29 +1,48 @@
-Amrift band bench: the band's cover of every N about vmid, and the line's pulse at its tuning ends
+Amrift band bench: the band's cover of every N about vmid, pulse loss in the control window, and the line's pulse at its tuning ends
 * Design review RL-14 (every N has a code whose lock point lies within 30 mV of vmid, at every corner and
 * over -40 to 125 C), RL-10 (rise-fall skew at the floor and at vmid) and RL-2 (the line passes the
 * 45 %-duty reference pulse at every tuning point). A short deck, so that it runs at the temperature ends
 * as well as at the corners; the line bench keeps the tuning over the window, the lock points and the
 * factors. The line is the one the loop holds (benches/lib/lineload.spice: bias, refrx, vcdl and the tap
-* loads as gate pairs), on the run's own models and cells.
-* Every delay is timed by following an edge through the line: in a tuning segment, a rising edge that
-* leaves a cell and reaches the next inside the segment is a stage sample (a next edge over 0.8 T later
-* is not the same wavefront); at a pulse point one rising and one falling edge are followed from c0 to t8.
-* Every measure that a figure uses is checked; a missing edge that the bench needs ends it with an error.
+* loads as gate pairs), on the run's own models and cells. The reference has 45 % duty throughout (the
+* receiver must pass 45 to 55 %).
+* Every delay is timed by following one reference pulse through the line: its rising edge and its falling
+* edge, from cell 0's output c0 through t1 ... t8, each searched from the same edge at the previous tap (at
+* c0, from the reference's own edge) and taken only within 0.8 T of it (a later edge is not the same
+* wavefront). Every measure that a figure uses is set to -1 before it and checked; at a pulse point, no pulse
+* at c0 ends the run with an error.
 *
-* 1. Tuning (one transient, 50 % duty): vctrl at lo = 0.39 VDD, vmid = 0.50 VDD and hi = 0.61 VDD (the
-*    window comparator's thresholds and its middle), each after a settle of sset, held for 16 code
-*    segments, codes 0..15 at lo, 15..0 at vmid, 0..15 at hi (the code moves one step at a time); tau(code,
-*    level) is the mean stage delay of the segment's samples after a guard gseg.
+* 1. Window points (one transient): the 16 codes at vctrl = lo 0.39 VDD, vmid 0.50 VDD and hi 0.61 VDD (the
+*    window comparator's thresholds and its middle), codes 0..15 at lo, 15..0 at vmid, 0..15 at hi, so that
+*    the code moves one step at a time and vctrl takes each level once. Each point's code is set wlead = 1 ns
+*    before a reference rising edge and held hold = 4 periods; the pulse that edge launches is followed. A
+*    level's first point starts one period after the vctrl step (the settle sset = 2 ns rounded up to the
+*    period; a step inside the window settles within 1.5 ns, RL-5), so the followed edge comes 6 ns after
+*    the step.
+*    Why 4 periods: the falling edge leaves t8 wlead + 0.45 T + refrx + 9 stages (cell 0 and eight more)
+*    after the change, ~17 ns at 1.5 ns a stage, inside the 20 ns hold (3 periods hold up to ~1.3 ns).
+*    tau(code, level): the rising edge's (t8 - c0)/8, the stage delay the loop locks, where that edge
+*    reached t8 within the rules and before the next change; else absent (-1; dead_points counts them,
+*    and every figure that needs one skips it and says so).
+*    A point is lost where its rising or its falling edge is missing at a tap, comes more than 0.8 T after
+*    the same edge at the previous tap, reaches a tap only after the next change, or (the falling edge)
+*    reaches a tap before the rising edge: window_lost, the count over the 48 points (a note names each
+*    lost point's code, level and tap). window_skew_max_ps: the largest |rise - fall| stage delay over
+*    the points that passed.
 *    Figures: overlap_pct (least shared part of adjacent codes' ranges [tau(hi), tau(lo)] over the
 *    narrower range, as the line bench's band_overlap), nonmonotonic (adjacent codes whose delays do not
-*    fall with the code, at any level), step_max_pct, fastest_ps (at hi), slowest_ps (at lo), dead_points.
+*    fall with the code, at any level), step_max_pct, fastest_ps (least tau at hi), slowest_ps (greatest
+*    tau at lo), dead_points, window_lost, window_skew_max_ps.
 * 2. Band cover about vmid, for N = 8, 7, 6, 5 (a stage delay of T/N at lock): per code, the quadratic
 *    through its three levels gives the vctrl where tau = T/N (the root nearest vmid; exact at vmid, a few
 *    mV within 50 mV of it, an extrapolation beyond the window). band_dev_mv_N: the least |v - vmid| over
-*    the codes (band_code_N that code, band_v_N its lock point); band_vmid_dev_mv the worst over N.
+*    the codes (band_code_N that code, band_v_N its lock point; not printed where no code has tau at all
+*    three levels); band_vmid_dev_mv the worst over N.
 *    vmid_uncrossed: the count of N whose codes do not bracket T/N at vmid itself (the slowest code,
 *    0, faster than T/N there: it locks below vmid; or the fastest, 15, slower: above vmid).
-* 3. Pulse points (one transient after the tuning, 45 % duty): (vctrl, code) = (VDD, 15), (VDD, 0),
+*    lock_outside_window: the count of N for which no code's lock point lies in [lo, hi] (N = 5 where
+*    code 0 at lo is faster than T/5 = 1000 ps).
+* 3. Pulse points (one transient after the window points): (vctrl, code) = (VDD, 15), (VDD, 0),
 *    (0, 15), (vmid, 0), (0, 0), each from lead before a reference edge, the wavefront of the next edge
 *    followed (one period of settling: the bias lines settle within 4 ns): its rising and falling edges and
 *    the next period's rising edge, from c0 to t8. At each: merged_P (1 if a tap stops toggling from that
@@ -71,21 +90,25 @@ let vmid = vd/2
 let tper = 5e-9
 let te0 = 1e-9
 let tre = 50e-12
+* the reference's duty, throughout
+let duty = 0.45
 * the band: 16 codes on b0..b3 (b3 the MSB)
 let ncode = 16
 let nlev = 3
-let lev = vector(3)
-let lev[0] = 0.39*vd
-let lev[1] = 0.5*vd
-let lev[2] = 0.61*vd
-* code segment: dsl for codes 0..3 at lo (the slowest), dfast for codes 8..15 at hi (the fastest: a wavefront
-* leaves the line idle for T - 9 tau, so a sample needs a window longer than T - 6 tau), dseg for the
-* others; guard gseg after a code change (the legs switch at the cell); settle sset after a vctrl step
-let dseg = 3.6e-9
-let dsl = 4.2e-9
-let dfast = 4e-9
-let gseg = 0.4e-9
+let levf = vector(3)
+let levf[0] = 0.39
+let levf[1] = 0.5
+let levf[2] = 0.61
+let lev = levf*vd
+* window points: a code is set wlead before a reference edge (its bits ramp in tre, well before that edge
+* reaches cell 0) and held hold periods: the pulse that edge launches leaves t8 by wlead + duty*T + refrx + 9
+* stages, ~17 ns at 1.5 ns a stage; 3 periods hold up to ~1.3 ns a stage
+let wlead = 1e-9
+let hold = 4
+* settle after a vctrl step: sset rounded up to whole periods (nset), so a level's first point keeps the code
+* set wlead before an edge; its followed edge then comes wlead + nset*T after the step
 let sset = 2e-9
+let nset = ceil(sset/tper - 1e-6)
 * pulse points: a change comes lead before a reference edge; the next edge's wavefront is followed
 let lead = 2.5e-9
 set taps = ( xdut.xline.c0 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7 xdut.t8 )
@@ -112,20 +135,22 @@ let pc[4] = 0
 let ph[4] = 7
 let np = 5
 * ================================================================ schedule
+* window point m: its followed reference edge's index wk (the edge at te0 + wk*T), its code and level, and
+* snx, the time of the next change (code, vctrl or the pulse points' first)
 let nseg = nlev*ncode
-let sst = vector(nseg)
-let sen = vector(nseg)
+let wk = vector(nseg)
+let snx = vector(nseg)
 let scode = vector(nseg)
 let slev = vector(nseg)
 let ncv = 0
 let ct = vector(nseg + np)
 let cv = vector(nseg + np)
 let cc = vector(nseg + np)
-let t0 = 0
+let k = 0
 let l = 0
 while l < nlev
   if l > 0
-    let t0 = t0 + sset
+    let k = k + nset
   end
   let i = 0
   while i < ncode
@@ -134,31 +159,25 @@ while l < nlev
     if l = 1
       let c = ncode - 1 - i
     end
-    let sst[m] = t0
-    let sen[m] = t0 + dseg
-    if c < 3.5 and l = 0
-      let sen[m] = t0 + dsl
-    end
-    if c > 7.5 and l = 2
-      let sen[m] = t0 + dfast
-    end
-    let ct[ncv] = t0
+    let wk[m] = k
+    let ct[ncv] = te0 + k*tper - wlead
     if i = 0 and l > 0
-      let ct[ncv] = t0 - sset
+      let ct[ncv] = te0 + (k - nset)*tper - wlead
     end
     let cv[ncv] = lev[l]
     let cc[ncv] = c
     let ncv = ncv + 1
     let scode[m] = c
     let slev[m] = l
-    let t0 = sen[m]
+    let snx[m] = te0 + (k + hold)*tper - wlead
+    let k = k + hold
     let i = i + 1
   end
   let l = l + 1
 end
-* pulse points from the first reference edge q with te0 + q*T - lead after the tuning's end
-let q = ceil((t0 + lead - te0)/tper)
-let qt = q
+* pulse points from the first reference edge q with te0 + q*T - lead after the window points' end
+let q = k + ceil((lead - wlead)/tper - 1e-6)
+let snx[nseg - 1] = te0 + q*tper - lead
 let pq = vector(np)
 let p = 0
 while p < np
@@ -179,17 +198,13 @@ let pw[1] = 0
 let k = 0
 while k < nref
   let te = te0 + k*tper
-  let du = 0.5
-  if k > qt - 0.5
-    let du = 0.45
-  end
   let pw[8*k + 2] = te - tre/2
   let pw[8*k + 3] = 0
   let pw[8*k + 4] = te + tre/2
   let pw[8*k + 5] = vd
-  let pw[8*k + 6] = te + du*tper - tre/2
+  let pw[8*k + 6] = te + duty*tper - tre/2
   let pw[8*k + 7] = vd
-  let pw[8*k + 8] = te + du*tper + tre/2
+  let pw[8*k + 8] = te + duty*tper + tre/2
   let pw[8*k + 9] = 0
   let k = k + 1
 end
@@ -223,54 +238,134 @@ while k < 6
 end
 * ================================================================ transient
 tran 25p $&tend
-* ---------------------------------------------------------------- 1. tuning samples
-let tau = vector(nseg)
+* ---------------------------------------------------------------- 1. window points
+* tt[l*ncode + c]: tau (rising edge) of code c at level l, -1 where absent; tf8: the falling edge's stage
+* delay where the point passed
 let tt = vector(nseg)
+let tf8 = vector(nseg)
+let rr = vector(9)
+let ff = vector(9)
 let dead = 0
+let wlost = 0
+let npass = 0
+let skwmax = 0
 let m = 0
 while m < nseg
-  let ws = sst[m] + gseg
-  let we = sen[m]
-  let sum = 0
-  let cnt = 0
-  let kk = 0
-  while kk < 8
-    let kb = kk + 1
-    set na = $taps[$&kb]
-    let kb2 = kk + 2
-    set nb = $taps[$&kb2]
-    let ta = -1
-    meas tran ta when v($na)=$half rise=1 from=$&ws > /dev/null
-    if ta < 0
-      echo "ERROR: no rising edge on $na after $&ws s (tuning)"
-      quit 1
-    end
-    if ta < we
-      let tb = -1
-      meas tran tb when v($nb)=$half rise=1 from=$&ta > /dev/null
-      if tb < 0
-        echo "ERROR: no rising edge on $nb after $&ta s (tuning)"
-        quit 1
-      end
-      if tb < we
-        if tb - ta > 0.8*tper
-          echo "band: $na -> $nb from $&ta s took $&tb s: not one wavefront"
-        else
-          let sum = sum + tb - ta
-          let cnt = cnt + 1
+  let te = te0 + wk[m]*tper
+  let tnx = snx[m]
+  let c = scode[m]
+  let l = slev[m]
+  let ix = l*ncode + c
+  let xl = levf[l]
+  * the rising edge: at c0 from the reference's edge te, then tap by tap; rl the tap (1 = c0 .. 9 = t8)
+  * where it was lost, rw why (1 missing, 2 over 0.8 T after the previous tap's, 3 after the next change)
+  let rl = 0
+  let rw = 0
+  let rd = 0
+  let trp = te
+  let kk = 1
+  while kk < 10
+    set nb = $taps[$&kk]
+    let tr = -1
+    meas tran tr when v($nb)=$half rise=1 from=$&trp > /dev/null
+    if tr < 0 or tr - trp > 0.8*tper or tr > tnx
+      let rl = kk
+      let rw = 1
+      if tr > 0
+        let rw = 2
+        let rd = (tr - trp)*1e12
+        if tr - trp <= 0.8*tper
+          let rw = 3
         end
       end
+      let kk = 10
+    else
+      let rr[kk - 1] = tr
+      let trp = tr
+      let kk = kk + 1
     end
-    let kk = kk + 1
   end
-  let tau[m] = -1
-  if cnt > 0
-    let tau[m] = sum/cnt
+  * the falling edge: at c0 from the reference's falling edge, then tap by tap; fw as rw, and 4 where it
+  * reaches the tap before the rising edge does (the pulse closed)
+  let fl = 0
+  let fw = 0
+  let fd = 0
+  let tfp = te + duty*tper
+  let kk = 1
+  while kk < 10
+    set nb = $taps[$&kk]
+    let tf = -1
+    meas tran tf when v($nb)=$half fall=1 from=$&tfp > /dev/null
+    let ovt = 0
+    if rl = 0 or kk < rl
+      if tf > 0 and tf < rr[kk - 1]
+        let ovt = 1
+      end
+    end
+    if tf < 0 or tf - tfp > 0.8*tper or tf > tnx or ovt > 0
+      let fl = kk
+      let fw = 1
+      if tf > 0
+        let fw = 2
+        let fd = (tf - tfp)*1e12
+        if tf - tfp <= 0.8*tper
+          let fw = 3
+          if ovt > 0
+            let fw = 4
+          end
+        end
+      end
+      let kk = 10
+    else
+      let ff[kk - 1] = tf
+      let tfp = tf
+      let kk = kk + 1
+    end
+  end
+  let tt[ix] = -1
+  let tf8[ix] = -1
+  if rl = 0
+    let tt[ix] = (rr[8] - rr[0])/8
   else
     let dead = dead + 1
+    echo "band: code $&c at $&xl VDD has no stage delay (its rising edge did not reach t8): the figures that need it skip it"
   end
-  let ix = slev[m]*ncode + scode[m]
-  let tt[ix] = tau[m]
+  if rl > 0 or fl > 0
+    let wlost = wlost + 1
+    if rl > 0 and (fl = 0 or rl <= fl)
+      set nl = $taps[$&rl]
+      if rw = 1
+        echo "band: window point code $&c at $&xl VDD lost at $nl: no rising edge"
+      end
+      if rw = 2
+        echo "band: window point code $&c at $&xl VDD lost at $nl: its rising edge $&rd ps after the previous tap's"
+      end
+      if rw = 3
+        echo "band: window point code $&c at $&xl VDD lost at $nl: its rising edge there only after the next change"
+      end
+    else
+      set nl = $taps[$&fl]
+      if fw = 1
+        echo "band: window point code $&c at $&xl VDD lost at $nl: no falling edge"
+      end
+      if fw = 2
+        echo "band: window point code $&c at $&xl VDD lost at $nl: its falling edge $&fd ps after the previous tap's"
+      end
+      if fw = 3
+        echo "band: window point code $&c at $&xl VDD lost at $nl: its falling edge there only after the next change"
+      end
+      if fw = 4
+        echo "band: window point code $&c at $&xl VDD lost at $nl: its falling edge there before its rising edge"
+      end
+    end
+  else
+    let npass = npass + 1
+    let tf8[ix] = (ff[8] - ff[0])/8
+    let sk = abs(tt[ix] - tf8[ix])
+    if sk > skwmax
+      let skwmax = sk
+    end
+  end
   let m = m + 1
 end
 * ---------------------------------------------------------------- 3. pulse points
@@ -359,13 +454,29 @@ while p < np
   let p = p + 1
 end
 * ================================================================ analysis
-echo "tuning (ps): code, tau at lo, vmid, hi"
+echo "window points (ps a stage): code, rising / falling at lo, vmid, hi (rising -1: absent; falling -1: lost)"
 let c = 0
 while c < ncode
-  let x0 = tt[c]*1e12
-  let x1 = tt[ncode + c]*1e12
-  let x2 = tt[2*ncode + c]*1e12
-  echo "  code $&c: $&x0 $&x1 $&x2"
+  let xv = vector(6)
+  let l = 0
+  while l < nlev
+    let xv[2*l] = -1
+    let xv[2*l + 1] = -1
+    if tt[l*ncode + c] > 0
+      let xv[2*l] = tt[l*ncode + c]*1e12
+    end
+    if tf8[l*ncode + c] > 0
+      let xv[2*l + 1] = tf8[l*ncode + c]*1e12
+    end
+    let l = l + 1
+  end
+  let x0 = xv[0]
+  let x1 = xv[1]
+  let x2 = xv[2]
+  let x3 = xv[3]
+  let x4 = xv[4]
+  let x5 = xv[5]
+  echo "  code $&c: $&x0 / $&x1, $&x2 / $&x3, $&x4 / $&x5"
   let c = c + 1
 end
 let fast = 1
@@ -423,13 +534,10 @@ while c < ncode
   end
   let c = c + 1
 end
-if fast > 0.9 or slow < 1e-12
-  echo "ERROR: no tuning point measured"
-  quit 1
-end
 * band cover about vmid: tau(u) = t1 + b*u + a*u^2, u = (v - vmid)/dl, through the three levels; the root of
 * tau(u) = T/N nearest u = 0 is c/qq with qq = (sqrt(b^2 - 4*a*c) - b)/2 (b < 0: tau falls with vctrl),
-* c = t1 - T/N; the linear root -c/b where the quadratic has none
+* c = t1 - T/N; the linear root -c/b where the quadratic has none. The lock point lies in the window where
+* |u| <= 1 (lo and hi are vmid -/+ dl).
 let dl = lev[2] - lev[1]
 let nn = vector(4)
 let nn[0] = 8
@@ -437,7 +545,9 @@ let nn[1] = 7
 let nn[2] = 6
 let nn[3] = 5
 let devw = 0
+let nlp = 0
 let nunc = 0
+let nout = 0
 let j = 0
 while j < 4
   let n = nn[j]
@@ -470,29 +580,54 @@ while j < 4
     end
     let c = c + 1
   end
-  let x = best*1e3
-  echo "band_code_$&n = $&bc"
-  echo "band_v_$&n = $&bv"
-  echo "band_dev_mv_$&n = $&x"
-  if best > devw
-    let devw = best
+  let x1 = tn*1e12
+  if bc > -0.5
+    let x = best*1e3
+    echo "band_code_$&n = $&bc"
+    echo "band_v_$&n = $&bv"
+    echo "band_dev_mv_$&n = $&x"
+    if best > devw
+      let devw = best
+    end
+  else
+    let nlp = nlp + 1
+    echo "band: N = $&n: band_code_$&n, band_v_$&n and band_dev_mv_$&n not measured: no code has tau at all three levels, falling with vctrl"
+  end
+  if best > dl
+    let nout = nout + 1
+    if bc > -0.5
+      echo "band: N = $&n: no code's lock point (tau = $&x1 ps) lies inside the window (nearest: code $&bc at $&bv V)"
+    else
+      echo "band: N = $&n: no code's lock point (tau = $&x1 ps) lies inside the window (no code has one)"
+    end
   end
   * codes 0 and 15 at vmid bracket T/N, or the band search cannot cross vmid
   let ts = tt[ncode]
   let tf = tt[2*ncode - 1]
   if ts < 0 or tf < 0 or ts < tn or tf > tn
     let nunc = nunc + 1
-    let x1 = ts*1e12
-    let x2 = tf*1e12
+    let x1 = -1
+    if ts > 0
+      let x1 = ts*1e12
+    end
+    let x2 = -1
+    if tf > 0
+      let x2 = tf*1e12
+    end
     let x3 = tn*1e12
-    echo "band: N = $&n: codes 0 and 15 at vmid give $&x1 and $&x2 ps, not about T/N = $&x3 ps"
+    echo "band: N = $&n: codes 0 and 15 at vmid give $&x1 and $&x2 ps (-1: absent), not about T/N = $&x3 ps"
   end
   let j = j + 1
 end
 * ================================================================ figures
-let x = devw*1e3
-echo "band_vmid_dev_mv = $&x"
+if nlp = 0
+  let x = devw*1e3
+  echo "band_vmid_dev_mv = $&x"
+else
+  echo "band: band_vmid_dev_mv not measured: an N has no lock point"
+end
 echo "vmid_uncrossed = $&nunc"
+echo "lock_outside_window = $&nout"
 let x = mrg[0] + mrg[1] + mrg[2] + mrg[3] + mrg[4]
 echo "line_merged = $&x"
 let p = 0
@@ -503,23 +638,53 @@ while p < np
   echo "merged_$nm = $&x"
   let p = p + 1
 end
-let x = skw[4]*1e12
-echo "rf_skew_v0_ps = $&x"
-let x = skw[3]*1e12
-echo "rf_skew_vmid_ps = $&x"
-let x = rst[4]*1e12
-echo "rise_stage_v0_ps = $&x"
-let x = rst[3]*1e12
-echo "rise_stage_vmid_ps = $&x"
-echo "overlap_pct = $&ovmin"
+* the skew and the rising stage delay exist only where the pulse passed a stage (the sentinel is -1 us):
+* otherwise a note says so and no figure is printed
+if skw[4] > -1e-7
+  let x = skw[4]*1e12
+  echo "rf_skew_v0_ps = $&x"
+  let x = rst[4]*1e12
+  echo "rise_stage_v0_ps = $&x"
+else
+  echo "band: rf_skew_v0_ps and rise_stage_v0_ps not measured: the pulse was lost before it passed a stage"
+end
+if skw[3] > -1e-7
+  let x = skw[3]*1e12
+  echo "rf_skew_vmid_ps = $&x"
+  let x = rst[3]*1e12
+  echo "rise_stage_vmid_ps = $&x"
+else
+  echo "band: rf_skew_vmid_ps and rise_stage_vmid_ps not measured: the pulse was lost before it passed a stage"
+end
+if ovmin < 999
+  echo "overlap_pct = $&ovmin"
+else
+  echo "band: overlap_pct not measured: no two adjacent codes have tau at both lo and hi"
+end
 echo "nonmonotonic = $&nonmono"
 let x = stepmax*100
 echo "step_max_pct = $&x"
-let x = fast*1e12
-echo "fastest_ps = $&x"
-let x = slow*1e12
-echo "slowest_ps = $&x"
+* the window's ends exist only where a code's rising edge reached t8 at that level: otherwise a note says so
+if fast < 0.9
+  let x = fast*1e12
+  echo "fastest_ps = $&x"
+else
+  echo "band: fastest_ps not measured: no code's rising edge reached t8 at hi"
+end
+if slow > 1e-12
+  let x = slow*1e12
+  echo "slowest_ps = $&x"
+else
+  echo "band: slowest_ps not measured: no code's rising edge reached t8 at lo"
+end
 echo "dead_points = $&dead"
+echo "window_lost = $&wlost"
+if npass > 0
+  let x = skwmax*1e12
+  echo "window_skew_max_ps = $&x"
+else
+  echo "band: window_skew_max_ps not measured: no window point passed"
+end
 shell sh $ROOT/benches/lib/cputime.sh band
 quit 0
 .endc

@@ -1708,3 +1708,68 @@ before, one ngspice thread a run.
 - **Runs beyond the machine's memory (the session's own block runs beside a sign-off run) were killed by the
   kernel, and band runs timed out at 10 minutes under that load.** Fix: one sign-off run at a time on the
   machine; the band bench's time-out 20 minutes.
+- **switch_min_pulse fell to 12.9 to 38.5 % (the clean-clone sign-off run of commit 71e545c; 40 to 44 %
+  before this issue's changes).** Cause, read off the loop bench's per-cycle errors: from -0.3 the run
+  starts on a code faster than N = 8's band code (code 11 at tt, whose lock point lies near 0.4 V,
+  because the band code cannot reach 0.7 T on the linear law), so the switch, which loads N = 5's stored
+  code, lands 28.5 % off (tt) and the closing half-periods after it run short; from +0.3 the switch's kick is
+  ~30 % larger with the pump's wide fingers (5.2 % error at cycle 17 at tt). Not fixed (the row had three
+  recorded attempts before this issue): the kick's charge (the pump's wide nodes) and a start on the band
+  code are the leads.
+- **The pull-in rows from 0.6 T and from 2.2 T still miss (4.48 / 3.08 % and 25.47 % at cycle 15, tt, the
+  clean-clone sign-off run of commit 71e545c).** Cause: every force now drives the weak pump, a bounded
+  I_cp/4 a period (~0.17 V of vctrl), as the review asks; from 2.2 T and from 0.6 T the line must travel
+  1 V or more of vctrl, and the lower-region start lies on a code locking near 0.2 to 0.4 V. From vctrl = 0
+  both N meet (0.40 and 0.70 %). Not fixed; the rows stay pending after their three attempts.
+- **The band bench printed its sentinel as a figure.** Where the pulse is lost before a rise-fall pair can
+  be taken (ss -40 C), rf_skew_v0_ps read -1E+06 (the clean-clone sign-off run of commit 71e545c). No row
+  reads it; pending band-skew-figure.
+- **A pending row of a planted fault under which nothing fails fails sign-off.** The band bench's
+  time-out (10 minutes) under an overloaded machine left band_cover_order without a value at ff, so the
+  fault line_no_b3 was listed; at the band bench's 20 minutes it is caught, and the row had to go.
+
+## Design failures: the band at every crossing of supply and temperature (session of 2026-12-22)
+
+Block runs by hand under build/probe (the line as the band bench holds it: benches/lib/lineload.spice with
+the real bias; six (code, vctrl) points, each held five reference periods, the pulse launched by the second
+edge followed rising and falling from c0 to t8; a point's process, resistor and capacitor corner from a
+corner of the specification, its temperature and supply set apart), one ngspice thread a run.
+
+- **At ff 125 C code 0 ran under T/5 over the whole window, and at ss -40 C the slow codes lost the
+  reference pulse.** Cause: the delay cell's sense inverter (n W 2.6 L 0.2, regular-VT p W 6.7 L 0.15)
+  moved its trip +0.10 V from -40 to 125 C at every corner (DC trip of the pair alone: 0.840 / 0.946 V at tt,
+  0.912 / 1.014 V at ff 1.89 V, 0.776 / 0.881 V at ss 1.71 V), because the regular pfet's |VT| falls faster
+  with temperature than the nfet's VT. Each ramp of o1 ends at the trip, so the rising stage delay (the
+  nfet ramp from VDD down) fell at 125 C and the falling one rose, by about twice the trip's move over the
+  swing: on code 0 at 0.39 VDD at ff 1.89 V the rising stage delay was 1073 ps at -40 C and 941 ps at 125 C
+  while the falling one went 987 to 1125 ps; their mean stayed at 1030 to 1033 ps (build/probe/base/ffm40h,
+  ff125h). The loop locks the rising edge, so the band's slow end sped up with temperature; at ss -40 C
+  the skew (rise +0.15 to +0.3 ns a stage on codes 0 to 3) took the pulse's high time away by tap 6 or 7.
+  So at ff the worst temperature for the slow end was 125 C, where no row looked. Not fixed yet. Attempt 1
+  (kept as doc/attempts/dcell-sense-trip.patch, not in the product): a sense inverter whose trip does not
+  move with temperature, a low-VT pfet W 4 L 0.35 against the nfet W 3 L 0.2 (trip 0.912 / 0.915 V at tt,
+  0.949 / 0.949 at ff 1.89 V, 0.870 / 0.881 at ss 1.71 V, -40 / 125 C), and pfet legs of W 1.08 (1.29 times
+  the replica's finger; 1.1 now) to bring the slow codes' falling delay back to their rising one. The larger
+  sense gate (2.0 um2 against 1.5) also slows the line by 2 to 10 %. Rising stage delay of code 0 at 0.39
+  VDD / code 15 at 0.61 VDD with it (build/probe/var/F/r/*): ff 1.89 V 1088 / 371 ps at -40 C and 1125 / 406
+  at 125 C; ff 1.71 V 1091 / 405 and 1123 / 433; tt 25 C 1252 / 452; tt -40 C 1.89 V 1222 / 421; tt 125 C
+  1.71 V 1274 / 492; ss 1.71 V 1450 / 563 at -40 C and 1419 / 565 at 125 C; ss 1.89 V 1348 / 476 and 1410 /
+  517: both faults' figures met, every point's pulse passed at 50 % duty. Why it was not taken: at tt it
+  broke rows that hold now. At the floor (vctrl = 0, code 0) the 45 % pulse was lost (line bench
+  line_floor_passes 1, longest stage edge lost before t4; band bench rf_skew_v0_ps -372 against +25,
+  build/runs/line-tt.out, build/band-held/tt): o1's rising ramp now has to reach ~1 V for o2 to switch,
+  and at the floor current the pfet follower mp2 (y ~ |VGS| ~1 V) runs out of drain voltage before that,
+  so y must be dragged up with o1. And the 2 to 5 % slower line moved the lock points at tt: the band
+  search stored N = 5's code 2, whose lock point lay ~6 mV inside the window's lower threshold (model
+  bench lock_v_5 0.708 V), and the change from factor code 0 to 4 hopped: relock_time 754.9 ns at tt against 99.9
+  (build/signoff/amrift.sim.model, the attempt's cells). Leads for attempt 2: the pfet steering
+  followers with a higher |VGS| at low current (so y clears the sense trip at the floor), and a scale of
+  the legs' current that puts every N's stored lock point 40 mV or more inside the window at the three
+  corners (a check on the line bench's tuning table by the search's rule: build/probe/lockpts.py).
+- **Regular-VT and long-channel sense pairs tried on the way** (DC trip scans, -40 and 125 C at the three
+  corners, build/probe/trip): longer channels and a stronger nfet cut the trip's move (n W 4 L 2 / p W 2 L 2:
+  +1 mV) but put the trip at 0.34 VDD; low-VT pfets at L 0.5 (n W 3 or 4 L 0.5 / p W 2 L 0.5: +7 / -4 mV at
+  0.47 VDD) drove o2 so weakly that the rising stage delay ran 20 to 40 % over the falling one and the slow
+  codes lost the pulse (build/probe/var/A, B); a low-VT pfet W 1.5 L 0.35 with n W 3 L 0.35 did the same at
+  ss -40 C (var/C); n W 2 L 0.2 / p W 3 L 0.35 held the trip (+4 mV) but left code 0 at 907 to 941 ps at ff
+  (var/D): its smaller gate left o1 too fast.
