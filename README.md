@@ -159,5 +159,6 @@ machine and its swap out of memory: run one sign-off run at a time.
 CI: the clean-clone run of commit 71e545c took 76 min 27 s on eight cores and 512 CPU-min of user time
 (measured then with `/usr/bin/time -v` around `.ci/run`, which now prints both itself at its end; the
 spec check 65.1 min, the planted faults 10.8 min), over the 75 minutes and far over the ~220 CPU-min that a 2-core machine's 120 minutes hold
-(pending rl6-bench-time). The clean-clone run of commit 5cc7e26 (the band bench's held window points and temperature rows) took 86.6 min
+(pending rl6-bench-time). The clean-clone run of commit 31f9e09 (the band bench's held window points and temperature rows; run under its
+first hash 5cc7e26, the same tree before its commit message was shortened) took 86.6 min
 and 477 CPU-min on eight cores, as `.ci/run` printed it, and ended SIGNOFF OPEN.
