@@ -93,10 +93,10 @@ Cclkl clkl 0 20f
 Cref ref 0 30f
 Xlb vctrl ibl vn vp icp vdd 0 lbias
 * vn and vp also carry the other nine cells' legs (cells 1..8 and load cell 9 of cells/vcdl.spice: each
-* cell 23 nfet units W 0.84 L 2.01 on vn, 23 pfet units W 0.92 L 1 on vp), so lbias's vn and vp drivers
+* cell 22 nfet units W 0.84 L 2.01 on vn, 22 pfet units W 1.2 L 1 on vp), so lbias's vn and vp drivers
 * see the whole line's capacitance; their drains at 0.9 V (in saturation, as a running leg)
-XMln vxl vn 0 0 sky130_fd_pr__nfet_01v8 L=2.01 W=173.88 nf=207
-XMlp vxl vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=190.44 nf=207
+XMln vxl vn 0 0 sky130_fd_pr__nfet_01v8 L=2.01 W=166.32 nf=198
+XMlp vxl vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=237.6 nf=198
 Vxl vxl 0 dc 0.9
 
 * ---- controls: DC sources that the control section alters, each through a 20 ps RC ----

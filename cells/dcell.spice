@@ -9,28 +9,33 @@
 * so every ramp starts from a rail whatever the pulse width was.
 * Delay ~ C_o1 * (swing to the trip) / (n * I_u) + t_b, n = 6 + band code weights (a fixed leg of 6 unit
 * fingers and legs of 1, 2, 4, 9 switched by b0..b3: n = 6, 7, 8, 9, 10, 11, 12, 13, 15, 16 ... 22 for codes
-* 0..15). The fixed leg of 6 puts code 0 slow enough that N = 5 (1000 ps a stage) locks above vmid on it over
-* the corners and -40 to 125 C (the line runs ~10 % faster at code 1 and vmid at 125 C than at 25 C), and the b3
+* 0..15). The fixed leg of 6 puts code 0 slow enough that N = 5 (1000 ps a stage) locks above vmid on it at
+* the corners and at -40 and 125 C (code 0 at the window's low edge, 0.39 VDD, is slowest at ss and fastest at
+* ff, where it is 1.1 ns a stage at -40 and 125 C alike, with the trip held over temperature), and the b3
 * leg of 9 keeps code 15 at 22 units (the fast end); the largest current steps are 1/6 (code 0 to 1, 16.7 %)
 * and 2/13 (code 7 to 8, 15.4 %), under the window's +-9 % of I_u on each side of vmid taken twice, so adjacent
-* codes' ranges overlap. t_b (sense, inv2, output stage and the next cell's input)
-* is ~170 ps at tt with the tap load below, plus ~40 ps that scales with 1/I_u and not with n (node x).
+* codes' ranges overlap at tt (by 12 %); at ss 125 C, where the window spans ~12 % of code 0's delay, they
+* do not (band_overlap, pending). t_b (sense, inv2, output stage and the next cell's input)
+* is the intercept of the line bench's fit tau = A/I + B at N = 8's lock code (tb_ps): ~140 ps at tt and
+* ~290 ps at ss 125 C, where the sense inverter's larger gate and the tap load below weigh most.
 * Band legs are switched at the cell: nfet legs by b, pfet legs by the cell's own complements bb (minimum
 * inverters), so a band change acts within one stage. Each leg is made of unit fingers with one series switch
 * finger each next to x (y), so the ratios are exact; lbias's replicas carry the same fingers. Units: nfet
-* W 0.84 L 2 (1.68 um2, moderate-to-strong inversion, gm/ID ~9 at 2 uA), pfet W 0.92 L 1; a quarter of the gate
-* area of the first cut's W 4 L 1 fingers. Each cell has 22 units a side, so the ten cells put 220 x 7.9 fF
-* ~1.7 pF of gate on vn and 220 x 4.2 fF ~0.9 pF on vp (lbias's replicas, icp legs and followers add their own,
-* stated in its header). The pfet unit is 1.1x lbias's pfet replica finger (W 0.84): that
-* ratio keeps the rising and falling stage delays within a few percent at tt and ff (benches/unit/line.sp
-* rf_skew_ps).
+* W 0.84 L 2 (1.68 um2, moderate-to-strong inversion, gm/ID ~9 at 2 uA), pfet W 1.2 L 1. Each cell has 22
+* units a side, so the ten cells put 220 x 7.9 fF ~1.7 pF of gate on vn and 220 x 5.5 fF ~1.2 pF on vp
+* (lbias's replicas, icp legs and followers add their own, stated in its header). The pfet unit is 1.43x
+* lbias's pfet replica finger (W 0.84), so a pfet leg carries ~1.43 times its nfet leg's current. The
+* falling output edge (o1's rising ramp to the sense inverter's trip at 0.51 VDD, then o2 falling) is the
+* slower one at equal leg currents. The ratio is set at the floor (vctrl 0, code 0, ~1.9 ns a stage), where
+* both phases of a 45 to 55 % reference must pass eight stages: there a stage's rising delay less its
+* falling delay is -0.2 % at tt, +1.1 % at ff -40 C 1.89 V and -2.9 % at ss 125 C 1.71 V; over the window
+* it is -1 to +7 % on code 0 at 0.39 VDD and -1 to -8 % on code 15 at 0.61 VDD (tt 25 C; ss 1.71 V and ff
+* 1.89 V at -40 and 125 C; ff 1.71 V at 125 C).
 * Mismatch (kit models): the unit's own current sigma is ~3 % (bank of 11 units ~0.9 %, ~8 ps at 0.9 ns), but
-* the stage delay is dominated by the minimum steering followers mn2/mn2d (mp2/mp2d): their VT difference
-* (kit sigma ~55 mV at W 0.42 L 0.15) moves x between the dump and the ramp, and that charge comes from o1,
+* the stage delay is dominated by the steering followers mn2/mn2d (mp2/mp2d): their VT difference (kit
+* sigma ~55 mV for the minimum nfets, W 0.42 L 0.15) moves x between the dump and the ramp, and that charge comes from o1,
 * 5 to 8 ps per 10 mV (doc/failures.d/line.md). The budget's 7 ps is not met by this cell.
-* Sizing figures: doc/tables.md (tt) and the unit bench benches/unit/line.sp. The pfet side runs slower than
-* the nfet side at low current at ss 125 C (falling output edge ~14 % slower at code 0, 0.5 I_u, equal unit
-* currents): a skew of the cell itself that lbias's pfet replica ratio has to take up.
+* Sizing figures: doc/tables.md (tt) and the unit bench benches/unit/line.sp.
 * Ports: in, out, vn vp (bias gates from lbias), b0..b3 (band, b3 = MSB, high = more current), vdd vss.
 .subckt dcell in out vn vp b0 b1 b2 b3 vdd vss
 * ---- band complements for the pfet legs: minimum inverters (static; they switch once per band change) ----
@@ -56,13 +61,17 @@ XMdn1 dn in dn1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMdn2 dn1 o3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMdp1 dn in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 XMdp2 dn o3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
-* ---- pfet steering, the mirror image: mp2 (in) and the dump mp2d, W 0.6: y at 1.1 to 1.6 V (|VGS| at 10 to
-* 90 uA, tables pfet L 0.15), above the trip ----
-XMp2 o1 in ye vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6
+* ---- pfet steering, the mirror image: mp2 (in) and the dump mp2d, high-VT W 1.2 L 0.15: y = |VGS| with the
+* body at vdd, 1.14 V at the floor (vctrl 0, code 0) to 1.55 V at the rail on code 15 (tt, DC). The rising ramp
+* must reach the sense trip (0.91 V at tt) with mp2 still saturated, or o1 drags y (and its charge) up with it
+* and the floor's falling stage delay runs away from its rising one: a regular-VT W 0.6 would sit at 1.06 V
+* there. The high VT adds ~0.14 V at low current, and the width keeps y below 1.6 V at full current, so the
+* legs keep their drain voltage at the top ----
+XMp2 o1 in ye vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.2
 * mp2e (o3): cuts the path once the sense inverter has switched
 XMp2e ye o3 y vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4
 * dump to vss, gate dp = NOR(in, o3): on except while the rising ramp runs
-XMp2d vss dp y vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.6
+XMp2d vss dp y vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.2
 * NOR(in, o3): minimum nfets, series pfets 2x; its trip sits low, near where mp2 takes the current
 XMen1 dp in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMen2 dp o3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
@@ -81,22 +90,27 @@ XMns2 x b2 ns2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=4
 XMnl2 ns2 vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=3.36 nf=4
 XMns3 x b3 ns3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=9
 XMnl3 ns3 vn vss vss sky130_fd_pr__nfet_01v8 L=2.01 W=7.56 nf=9
-* ---- pfet legs: unit finger W 0.92 L 1 (4.2 fF of gate on vp), I_u at vmid as the nfet unit, |VGS| ~1.2 V;
+* ---- pfet legs: unit finger W 1.2 L 1 (5.5 fF of gate on vp), 1.43 I_u (see above), |VGS| ~1.2 V;
 * switch finger W 1 L 0.15 next to y; fixed leg 6 units, then 1, 2, 4, 9 ----
 XMpsf y vss psf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=6
-XMplf psf vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5.52 nf=6
+XMplf psf vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=7.2 nf=6
 XMps0 y bb0 ps0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
-XMpl0 ps0 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.92 nf=1
+XMpl0 ps0 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.2 nf=1
 XMps1 y bb1 ps1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2
-XMpl1 ps1 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1.84 nf=2
+XMpl1 ps1 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2.4 nf=2
 XMps2 y bb2 ps2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=4
-XMpl2 ps2 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3.68 nf=4
+XMpl2 ps2 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4.8 nf=4
 XMps3 y bb3 ps3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=9
-XMpl3 ps3 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8.28 nf=9
-* ---- sense inverter on o1: the mismatch rule's "output inverter" (n W*L 0.52, p W*L 1.0 um2). Trip 0.88 V
-* at tt, 0.88 at ss, 0.91 at ff (0.49, 0.52, 0.48 of VDD): the rising and falling ramps to it are alike ----
-XMs1n o2 o1 vss vss sky130_fd_pr__nfet_01v8 L=0.2 W=2.6
-XMs1p o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.7
+XMpl3 ps3 vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10.8 nf=9
+* ---- sense inverter on o1: the mismatch rule's "output inverter" (n W*L 0.6, p W*L 1.4 um2). Its trip sets
+* where each ramp ends, so a trip that moves with temperature moves the rising stage delay against the falling
+* one by twice as much (a 0.1 V move is ~20 % of a slow stage). sky130's regular pfet |VT| falls faster with
+* temperature than the nfet's VT: a regular-VT pair with the trip near 0.5 VDD moves it ~+0.10 V from -40 to
+* 125 C. The low-VT pfet at L 0.35 tracks the nfet: this pair's trip is 0.912 / 0.915 V at tt, 0.949 / 0.949 at
+* ff 1.89 V, 0.870 / 0.881 at ss 1.71 V (-40 / 125 C, ~0.51 VDD; DC trip of the pair alone). Its gate (2.0 um2
+* on o1) is part of C_o1 and sets the band's ends with the legs ----
+XMs1n o2 o1 vss vss sky130_fd_pr__nfet_01v8 L=0.2 W=3
+XMs1p o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4
 * conditional keeper: once o2 has switched it drives o1 on to the rail it is heading for (in and o2 agree)
 * and lets go when in changes; ~80 uA stacks rail o1 within ~0.2 ns of the trip
 XMkn1 o1 in k1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1

@@ -105,9 +105,13 @@ XMgnc pg vrn gnc vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=4
 XMpg pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=16 nf=4
 XM0n dn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=2
 * ---------------- vn ----------------
-* replica: 16 nfet leg units (W 0.84 L 2.01, as the cells' legs) and 16 switch fingers (always on), gates on vn
+* replica: 16 nfet leg units (L 2.01 as the cells' legs, W 0.83 against their 0.84) and 16 switch fingers (always
+* on), gates on vn. The 1.2 % narrower finger runs every cell leg (and XMvp, so the pfet legs too) 1.2 % above the
+* law, so that each N's stored lock point lies 30 mV or more inside the window at tt, ss and ff (without it, N = 6
+* at ss locked its code 6 on vmid itself, and the search's pick between codes 6 and 7 (7's lock point 16 mV
+* inside the window's low edge) was left to the comparator)
 XMrns dns vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=16
-XMrn xr vn dns vss sky130_fd_pr__nfet_01v8 L=2.01 W=13.44 nf=16
+XMrn xr vn dns vss sky130_fd_pr__nfet_01v8 L=2.01 W=13.28 nf=16
 * XMxr: the replicas' drains meet dn through a copy of the cells' dump follower (mn2d, W 0.42 L 0.15, gate vdd),
 * sized for the replicas' 16 units as mn2d is for 12 (code 4): W 0.56. So the replicas' VDS is the cells' x
 * (vdd - VGS) at every corner and temperature
@@ -131,13 +135,13 @@ XCqn vss dn vss vss sky130_fd_pr__nfet_01v8 L=4 W=6
 XMvps dvs vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=16
 XMvp xv vn dvs vss sky130_fd_pr__nfet_01v8 L=2.01 W=13.44 nf=16
 XMvx dp vdd xv vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.56
-* replica: 16 pfet leg fingers W 0.84 L 1 (the cells' pfet unit is 1.1x: W 0.92) with 16 switch fingers, gates on vp
+* replica: 16 pfet leg fingers W 0.84 L 1 (the cells' pfet unit is 1.43x: W 1.2) with 16 switch fingers, gates on vp
 XMrps drs vss vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=16
 XMrp yr vp drs vdd sky130_fd_pr__pfet_01v8 L=1 W=13.44 nf=16
-* XMyr: the same for the pfet side: a copy of the cells' mp2d (W 0.6 L 0.15, gate vss) for 16 units, W 0.8
-XMyr dp vss yr vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.8
+* XMyr: the same for the pfet side: a copy of the cells' mp2d (high-VT W 1.2 L 0.15, gate vss) for 16 units, W 1.6
+XMyr dp vss yr vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.6
 * SFp: low-VT follower W 400 L 0.15 (80 fingers of 5 um), body on its source, at 400 uA (320 nfet unit
-* fingers): weak-to-moderate inversion, gm ~9 mS against the vp line's ~1.1 pF
+* fingers): weak-to-moderate inversion, gm ~9 mS against the vp line's ~1.2 pF
 XMfp vdd dp vp vp sky130_fd_pr__nfet_01v8_lvt L=0.15 W=400 nf=80
 XMlp vp nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=320 nf=320
 * CDfp: SFp's deep n-well junction on vp (~450 um2, ~120 um of edge: 0.16 pF), as CDfn

@@ -1745,8 +1745,8 @@ corner of the specification, its temperature and supply set apart), one ngspice 
   while the falling one went 987 to 1125 ps; their mean stayed at 1030 to 1033 ps (build/probe/base/ffm40h,
   ff125h). The loop locks the rising edge, so the band's slow end sped up with temperature; at ss -40 C
   the skew (rise +0.15 to +0.3 ns a stage on codes 0 to 3) took the pulse's high time away by tap 6 or 7.
-  So at ff the worst temperature for the slow end was 125 C, where no row looked. Not fixed yet. Attempt 1
-  (kept as doc/attempts/dcell-sense-trip.patch, not in the product): a sense inverter whose trip does not
+  So at ff the worst temperature for the slow end was 125 C, where no row looked. Fixed in attempt 2 (below). Attempt 1
+  (doc/attempts/dcell-sense-trip.patch, in git up to commit fbe4bd3; its sense inverter and pfet legs went on into attempt 2): a sense inverter whose trip does not
   move with temperature, a low-VT pfet W 4 L 0.35 against the nfet W 3 L 0.2 (trip 0.912 / 0.915 V at tt,
   0.949 / 0.949 at ff 1.89 V, 0.870 / 0.881 at ss 1.71 V, -40 / 125 C), and pfet legs of W 1.08 (1.29 times
   the replica's finger; 1.1 now) to bring the slow codes' falling delay back to their rising one. The larger
@@ -1773,3 +1773,35 @@ corner of the specification, its temperature and supply set apart), one ngspice 
   codes lost the pulse (build/probe/var/A, B); a low-VT pfet W 1.5 L 0.35 with n W 3 L 0.35 did the same at
   ss -40 C (var/C); n W 2 L 0.2 / p W 3 L 0.35 held the trip (+4 mV) but left code 0 at 907 to 941 ps at ff
   (var/D): its smaller gate left o1 too fast.
+- **Attempt 2 (taken): attempt 1's sense inverter, high-VT pfet steering followers, pfet legs 1.43 times
+  the replica, and the nfet replica 1.2 % narrower** (session of 2026-12-22, second; block runs under
+  build/probe as above, one (code, vctrl) point a run held five periods, rising and falling edges followed
+  c0 to t8, at 45 % and at 55 % duty; the lock points from the 48 window points at the three corners by the
+  search's rule, build/probe/lockpts.py). The floor: with mp2 and mp2d regular-VT W 0.6, y sat at 1.06 V
+  at vctrl = 0 on code 0 at tt (DC), 0.15 V above the new trip, so o1's rising ramp dragged y with it.
+  High-VT W 1.2 puts y at 1.14 V there and 1.55 V at the rail on code 15 (1.61 V before), so the legs keep
+  more drain voltage at the top; lbias's XMyr, the copy of mp2d for the pfet replicas, went to high-VT W 1.6
+  with them. The 45 % pulse then passed the floor at tt, but the line bench lost the low phase of the 55 %
+  one there (rising 1906 / falling 1984 ps a stage: the low phase shrank by ~0.6 ns over eight stages,
+  build/pre/linedbg), which the band bench's 45 % points cannot show. The pfet legs went from 1.29 to 1.43
+  times the replica's finger (W 1.2; 1.357 left the floor at -33 ps a stage): at the floor rising less
+  falling is then -0.2 % at tt, +1.1 % at ff -40 C 1.89 V, -2.9 % at ss 125 C 1.71 V, and both phases
+  pass (build/probe/r/a7). The lock points: with the followers alone (build/probe/r/a3) N = 6 at ss
+  locked code 6 at 0.855 V, on vmid itself, so the search would store code 6 or code 7 (7's lock point
+  0.683 V, 16 mV inside the window's low edge) as the comparator fell; the nfet replica finger W 0.83
+  against the cells' 0.84 runs every leg 1.2 % above the law, and the stored lock points then lie 55 mV
+  (tt, N = 5, code 2), 78 mV (ss, N = 7) and 114 mV (ff) or more inside the window (build/probe/r/a4;
+  the model bench at the three corners: search_failed 0, relock_ns 99.9 / 109.9 / 104.9, build/pre).
+  Band ends (rising edge, a stage, build/probe/r/a7): code 0 at 0.39 VDD 1287 ps tt, 1120 ff -40 C 1.89 V,
+  1145 ff 125 C 1.89 V, 1144 ff 125 C 1.71 V, 1492 ss -40 C 1.71 V, 1444 ss 125 C 1.71 V; code 15 at 0.61
+  VDD 460, 381, 412, 438, 574, 572 ps. Cost: the larger sense gate raised t_b (line bench tb_ps 141 ps at
+  tt, 291 at ss) and narrowed the window's share of a code's delay at ss (band_overlap -3.8 % at ss, 12.2
+  at tt; band_extraction_margin 715.5 ps at ss), and at tt the lock detector's check found one flop
+  (q2d, not decoded at N = 5) taking rd within its set-up at N = 5's held point at 45 % (ld_regions_checked
+  1, build/pre/line-tt_025C_1v80): cell 0's falling edge, which rd follows, now comes ~35 ps sooner.
+- **The line bench stopped at ff once the floor passed** ("no clock or rd edge around the sample", held
+  point 8, t3; build/pre/line-ff_n40C_1v89). Cause: the bench's own search. At the floor at ff a stage
+  takes ~1.73 ns, so t3's clock edge comes ~T + 0.2 ns after c0, on the rd rise one period before it; the
+  bench looked for rd's rise from exactly one period before the clock edge and found the next one, after
+  it. Before, the floor's pulse was lost at ff and these held points were skipped. Fix: the sampled rd
+  pulse is the last one to rise at or before the clock edge (searched from 1.2 T before it).

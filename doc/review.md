@@ -42,7 +42,7 @@ Open items stand in `signoff/pending` with the same figures.
 | RL-12 tap dummies lighter than flops | every read tap and dummy the same load | line bench spacing_sys_ps (row tap_spacing_systematic), factors_lock | built: one load set of real copies on c0, t1..t8 (a dff clock pin, a minimum inverter, a combiner input, four mux inputs); the line-alone netlist and fb's copy follow. Not met: spacing_sys 8.52 / 1.34 / 16.34 ps; factors_lock met at tt and ss, 2 missed at ff (the clean-clone sign-off run of commit 71e545c) |
 | RL-13 period bench timed an unsettled loop | 15 settle cycles at 10 ps; own row lock_quiet <= 0.3 % | period bench (period_error, lock_quiet) | met: pp_err 1.95 / 1.3 / 1.84 ps, lock_err_max 0.059 / 0.075 / 0.049 % (tt / ss / ff, the clean-clone sign-off run of commit 71e545c); on the cells of commit a0f25c7 at tt 14.73 ps at 25 ps and 4.00 ps at 10 ps (build/loop/period_tt_25p, _10p), 10.7 ps apart (RL-13 asks within 10: the 25 ps step's own edge wander) |
 | RL-14 N = 5 band below vmid | a slower slow end (fixed leg 6, b3 leg 9); every N near vmid at every corner and temperature | model band_search; band bench (band_vmid_cover, band_vmid_crossed, at -40 and 125 C at ss and ff); line bench lock points | in part: band_search met at tt and ss, failed at ff (N = 5's code 0 36 mV below vmid, the clean-clone sign-off run of commit 71e545c); band_overlap now misses at ss (8.2 %: the window spans 13.5 % there); within 30 mV of vmid: 31.1 / 47.3 / 71.1 mV at tt / ss / ff, up to 323.8 mV at ff 125 C (the clean-clone sign-off run of commit 71e545c); a 4-bit band cannot give 30 mV with this law (pending band_vmid_cover, with the analysis) |
-| Band over supply and temperature (issue) | band ends, pulse, N = 5 beyond the corners | band bench rows _temp, _ff_hot_low, band_window_pass, band_lock_in_window | open: ff 125 C slowest 950 ps; the sense trip moves +0.1 V; attempt 1 broke tt |
+| Band over supply and temperature (issue) | band ends, pulse, N = 5 beyond the corners | band bench rows _temp, _ff_hot_low, band_window_pass, band_lock_in_window | repaired: temperature-flat sense trip (low-VT pfet), high-VT pfet followers, pfet legs 1.43x, nfet replica 1.2 % narrow; all band rows met at -40 / 125 C in build/pre; costs: band_overlap at ss, t_b, ld_regions_checked |
 | Datasheet of an earlier circuit (issue) | the datasheet's figures and plots name their run and circuit | datasheet cites the README's results; captions name commit 71e545c's cells | met: no second copy of the table; captions name their circuit |
 
 ## Departures from the architecture
