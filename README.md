@@ -24,54 +24,54 @@ lands in harmonic or stuck lock, with one PFD and one pump.
 
 ## Results
 
-The clean-clone sign-off run of commit 71e545c (`.ci/run` with an empty HOME, a swap file, eight
+The clean-clone sign-off run of commit d196cf8 (`.ci/run` with an empty HOME, a swap file, eight
 sign-off runs at a time on eight cores), read from its run folders
-(`build/signoff/amrift/spec/BENCH/CORNER/`) and its report (`report.json`). Its spec check passed 30 of 55
-items after 3,907 s and was OPEN (every item that failed was on the pending list); the planted faults:
-logic_swreq_same_tick and logic_exits_unmasked fail logic_tests, line_no_b3 fails band_cover_order on the
-band bench (now caught), lockdet_no_force is pending (its row, pullin_beyond_2t, fails without the fault
-too). Its last line read SIGNOFF FAIL, after 76 min 27 s (512 CPU-min of user time), for one reason: the
-pending row of fault line_no_b3, under which nothing failed any more. The commit after it removes that
-row and the four spec rows that had come to pass (lock_typical, bandwidth_typical, bandwidth,
-band_cover_order) and gives every pending row that run's figures; the clean-clone run of that commit is
-named in the issue's closing note.
+(`build/signoff/amrift/spec/BENCH/CORNER/`) and its report (`report.json`). Its last line read SIGNOFF
+OPEN (exit 0) after 67.8 minutes of wall time and 392.7 CPU-minutes: the spec check passed 46 of 65
+items and every item that failed was on the pending list; the planted faults: logic_swreq_same_tick and
+logic_exits_unmasked fail logic_tests, line_no_b3 fails band_cover_order, and lockdet_no_force is pending
+(its row, pullin_beyond_2t, fails without the fault too). The commit after it gives every pending row
+that run's figures.
 
 | row (limit) | tt | ss | ff |
 |---|---|---|---|
-| factors_lock: factors missed (0) | 0 | 0 | **2** |
-| band_fast: fastest stage (<= 590 ps) | 430.2 | 513.2 | 358.4 |
-| band_slow: slowest stage (>= 1060 ps) | 1234.0 | 1316.1 | 1079.1 |
-| band_overlap (>= 10 %) | 17.66 | **8.20** | 15.84 |
-| tap_spacing: worst of 30 samples (<= 35 ps) | **111.3** | **136.3** (55 of 60 miss) | not asked |
-| static_phase_error (<= 50 ps) | 14.6 | 19.4 | 13.5 |
-| lock_typical, switch_lock: err15 from +0.3 / -0.3 (<= 2 %) | 0.04 / 1.31 | 1.47 / **stopped** (3.98) | 1.01 / **2.04** |
-| switch_relock: err45 from +0.3 / -0.3 (<= 2 %) | 0.33 / 0.06 | 0.14 / (0.14) | 0.08 / 0.76 |
-| switch_min_pulse from +0.3 / -0.3 (>= 40 %) | **38.50 / 20.97** | **36.01** / (23.06) | **34.96 / 12.86** |
+| factors_lock: factors missed (0) | 0 | 0 | 0 |
+| band_fast: fastest stage (<= 590 ps) | 456.9 | 572.4 | 375.9 |
+| band_slow: slowest stage (>= 1060 ps) | 1283.3 | 1436.8 | 1101.5 |
+| band_overlap (>= 10 %) | 12.24 | **-3.76** | 21.77 |
+| tap_spacing: worst of 30 samples (<= 35 ps) | **148.8** | **181.0** (60 of 60 miss) | not asked |
+| static_phase_error (<= 50 ps) | 10.7 | 21.5 | 14.6 |
+| lock_typical, switch_lock: err15 from +0.3 / -0.3 (<= 2 %) | 1.04 / 1.52 | **2.48** / **stopped** (4.33) | 1.01 / 0.63 |
+| switch_relock: err45 from +0.3 / -0.3 (<= 2 %) | 0.12 / 0.31 | 0.07 / (0.23) | 1.19 / 0.20 |
+| switch_min_pulse from +0.3 / -0.3 (>= 40 %) | **22.13 / 16.02** | **33.35** / (26.85) | **34.73 / 21.97** |
 | switch_false_lock (0) | 0 / 0 | 0 / (0) | 0 / 0 |
-| loop start from +0.3 / -0.3 (code, delay) | 7, 1.2975 T / 11, 0.6953 T | 9, 1.3002 T / 15, **0.7606 T** | 5, 1.2985 T / 7, 0.6986 T |
-| period_error: pp over 80 periods, 15 settle cycles, 10 ps step (<= 90 ps) | 1.95 | 1.30 | 1.84 |
-| power at 800 MHz (<= 16 mW, tt) | 6.80 | | |
-| duty_cycle (48 to 52 %, stretch, tt) | 50.11 | | |
-| bandwidth, N = 8 / 7 / 6 / 5 (<= 20 MHz) | 9.07 / 9.68 / 9.93 / 9.89 | 5.59 / 5.89 / 6.86 / 6.81 | 15.05 / 15.32 / 17.21 / 17.37 |
-| bandwidth_typical (9 to 11 MHz, tt) | 9.07 to 9.93 | | |
-| band_search: failed stage counts (0) | 0 | 0 | **1** |
+| loop start from +0.3 / -0.3 (code, delay) | 8, 1.3009 T / 12, 0.6956 T | 12, 1.3016 T / 15, **0.8511 T** | 5, 1.3047 T / 8, 0.7037 T |
+| period_error: pp over 80 periods, 15 settle cycles, 10 ps step (<= 90 ps) | 2.18 | 5.22 | 1.14 |
+| power at 800 MHz (<= 16 mW, tt) | 7.08 | | |
+| duty_cycle (48 to 52 %, stretch, tt) | 50.15 | | |
+| bandwidth, N = 8 / 7 / 6 / 5 (<= 20 MHz) | 9.70 / 9.21 / 10.01 / 10.59 | 5.00 / 5.50 / 6.07 / 6.11 | 17.71 / 17.93 / 18.21 / 12.65 |
+| bandwidth_typical (9 to 11 MHz, tt) | 9.21 to 10.59 | | |
+| band_search: failed stage counts (0) | 0 | 0 | 0 |
 | relock_time (<= 200 ns) | 99.9 | 109.9 | 104.9 |
-| random_jitter (<= 10 ps, stretch 7) | 6.31 | 5.77 | 6.37 |
-| model_match (<= 20 %) | 6.66 | 4.87 | 18.16 |
+| random_jitter (<= 10 ps, stretch 7) | 6.51 | 5.01 | 6.54 |
+| model_match (<= 20 %) | 8.60 | 6.42 | 9.51 |
 | logic_tests: failed (0) | 0 of 24 | | |
 | flow_setup, flow_hold, flow_violations | **not built** (issue "The logic's OpenROAD flow") | | |
 
 Figures in parentheses come from the run that stopped with an error (the start = -0.3 run at ss, where no
-code gives 0.7 T: code 15 at the rail reads 0.7606 T); sign-off counts every row of a stopped run as
+code gives 0.7 T: code 15 at the rail reads 0.8511 T); sign-off counts every row of a stopped run as
 unmeasured. The project's own rows: met are loop_start_high, the switch window and restart rows, the
-lock detector's checked regions and lower edge, band_monotonic, band_cover_order, iu_slope_ends (lbias's
-slope at 0.1 and 0.9 VDD over its middle's: 0.87 / 0.76 / 0.96), taps_pulse_kept (no sample of 60 loses
-the pulse) and lock_quiet (0.059 / 0.075 / 0.049 % over period_error's window); missed are loop_overshoot
-(2.04 % at ff from -0.3), loop_start_low (ss), the pull-in rows (0.40 / 0.70 % from vctrl = 0, 4.48 /
-3.08 % from 0.6 T, 25.47 % from 2.2 T at tt), the lock detector's region order at ss and ff, the line's floor
-at ss and ff, the extraction margin at ss (641.6 ps), the systematic tap spacing (8.52 / 1.34 / 16.34 ps),
-and the band's cover within 30 mV of vmid (31 to 324 mV; with this law a 4-bit band cannot give it:
-`signoff/pending`). Unmet rows, with their reasons and attempts, are in `signoff/pending`.
+lock detector's pockets, region order and lower edge, the line's floor (line_floor_passes, line_ends_pass
+at the three corners), band_monotonic, band_cover_order, the band at -40 and 125 C at ss and ff and at ff
+125 C 1.71 V (band_fast_temp, band_slow_temp, the _ff_hot_low rows, band_window_pass and
+band_lock_in_window with their temperature rows, band_vmid_crossed and its _temp row), iu_slope_ends
+(0.87 / 0.75 / 0.96), taps_pulse_kept (no sample of 60 loses the pulse) and lock_quiet (0.016 to 0.164 %
+over period_error's window); missed are loop_overshoot and loop_start_low (ss), the pull-in rows (0.67 /
+0.52 % from vctrl = 0, 5.82 / 1.33 % from 0.6 T, 30.83 % from 2.2 T at tt), the lock detector's checked
+regions (one flop sample within its set-up at each corner), the extraction margin at ss (715.5 ps), the
+systematic tap spacing (6.90 / 1.72 / 7.30 ps), the line's ends at ff 125 C, and the band's cover within
+30 mV of vmid (52.7 to 171.3 mV; with this law a 4-bit band cannot give it: `signoff/pending`). Unmet
+rows, with their reasons and attempts, are in `signoff/pending`.
 
 ## Datasheet
 
@@ -129,23 +129,23 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 ## Bench times
 
 CPU time of one run on one core, as each bench prints it (run_cpu_s, line_cpu_s, band_cpu_s, taps_cpu_s,
-benches/lib/cputime.sh) in the clean-clone sign-off run of commit 71e545c (eight runs at a time on eight
+benches/lib/cputime.sh; model and compare print cpu_min) in the clean-clone sign-off run of commit d196cf8 (eight runs at a time on eight
 cores, nothing else on the machine), against the architecture's budget; benches that print no time carry
 the figures of earlier runs, named:
 
 | bench | runs in CI | CPU a run | budget |
 |---|---|---|---|
-| loop | 3 corners x 2 starts | 1050 to 1141 s tt, 972 to 983 s ss, 1591 to 1776 s ff, of which the search on the line alone 149 to 340 s | 10 CPU-min a run at tt (RL-6; pending rl6-bench-time) |
-| pullin | 5 at tt, and the fault's run | 437 to 491 s | 8 min |
-| period | 3 corners | 1340 s tt, 1270 s ss, 1739 s ff (15 settle cycles and 80 periods at a 10 ps step) | 8 min |
-| band | 3 corners, 4 temperature ends, ff at 125 C and 1.71 V, and the fault's 3 | 382 to 553 s before the 48 held window points; 848 to 1091 s with them (build/band-held, tt and ff 125 C) | none set |
-| line | 3 corners | 656 s tt, 592 s ss, 868 s ff | 10 min |
-| taps | 30 samples at tt and 30 at ss | 45 to 88 s a sample | 90 s a sample |
+| loop | 3 corners x 2 starts | 680 to 686 s tt, 603 to 606 s ss, 1089 to 1136 s ff, of which the search on the line alone 85 to 152 s | 10 CPU-min a run at tt (RL-6; pending rl6-bench-time) |
+| pullin | 5 at tt, and the fault's run | 256 to 317 s | 8 min |
+| period | 3 corners | 890 s tt, 874 s ss, 1125 s ff (15 settle cycles and 80 periods at a 10 ps step) | 8 min |
+| band | 3 corners, 4 temperature ends, ff at 125 C and 1.71 V, and the fault's 3 | 624 to 918 s (720 s tt) | none set |
+| line | 3 corners | 246 s tt, 250 s ss, 423 s ff | 10 min |
+| taps | 30 samples at tt and 30 at ss | 23 to 45 s a sample | 90 s a sample |
 | switchwin | 3 corners | 444 / 460 / 533 s (tt / ss / ff, build/cost-sw/sw_new_*, an earlier session) | none set |
 | restart | 3 corners | 409 s tt, 425 s ff (build/cost-sw/rs_new_*, an earlier session) | 7 min |
 | spe | 3 corners | 343 s tt (build/cost-sw/spe_base_tt, an earlier session) | 5 min |
-| model | 3 corners | 8.7 to 9.8 min tt, 10.4 ff (build/cost-model/after*_model_*, an earlier session) | 10 min |
-| compare | 3 corners | 14.2 min tt, 25.0 ff (build/cost-model/after_compare_*, an earlier session) | 18 min |
+| model | 3 corners | 3.2 min tt, 3.2 ss, 3.7 ff | 10 min |
+| compare | 3 corners | 7.6 min tt, 7.3 ss, 13.6 ff | 18 min |
 | logic | once | about 22 s | none set |
 
 Memory: a whole-loop run (loop, pullin, period) holds ~3.1 GB and compare's deck ~2.1 GB, the kit's
@@ -156,9 +156,7 @@ there are cores and memory with swap holds at 3.6 GB a run (`tools/jobs.sh`: 8 o
 swap file, 6 without). Sixteen runs at a time (a sign-off run and block runs beside it) ran this 23 GB
 machine and its swap out of memory: run one sign-off run at a time.
 
-CI: the clean-clone run of commit 71e545c took 76 min 27 s on eight cores and 512 CPU-min of user time
-(measured then with `/usr/bin/time -v` around `.ci/run`, which now prints both itself at its end; the
-spec check 65.1 min, the planted faults 10.8 min), over the 75 minutes and far over the ~220 CPU-min that a 2-core machine's 120 minutes hold
-(pending rl6-bench-time). The clean-clone run of commit 31f9e09 (the band bench's held window points and temperature rows; run under its
-first hash 5cc7e26, the same tree before its commit message was shortened) took 86.6 min
-and 477 CPU-min on eight cores, as `.ci/run` printed it, and ended SIGNOFF OPEN.
+CI: the clean-clone run of commit d196cf8 took 67.8 minutes of wall time and 392.7 CPU-minutes on
+eight cores, as `.ci/run` printed it (the spec check 46.8 min, the planted faults 20.8 min), and ended
+SIGNOFF OPEN; its CPU time is far over the ~220 CPU-min that a 2-core machine's 120 minutes
+hold (pending rl6-bench-time).

@@ -53,8 +53,7 @@ The figures and statuses of every row are those of the README's results (its tab
 clean-clone sign-off run that made them); this datasheet keeps no second copy. Rows that are not met,
 with their figures and reasons, are in `signoff/pending`.
 
-Block figures (schematic): lbias 2.67 mW at tt (line bench lbias_power_mw, the clean-clone sign-off run
-of commit 71e545c; a second lbias on its own supply), the whole IP 6.80 mW at factor 4 (period bench, the
+Block figures (schematic): lbias 2.67 mW at tt (line bench lbias_power_mw, the clean-clone sign-off run of commit d196cf8; a second lbias on its own supply), the whole IP 7.08 mW at factor 4 (period bench, the
 same run); the
 loop capacitor 0.88 pF (two MIM W 13 L 13 and the gates on vctrl); the pump's output within 10 % of its
 window current from 0.15 to 1.64 V at tt (`benches/unit/pump_range.sp`, build/cp/r6-tt_025C_1v80-20u);
@@ -66,7 +65,7 @@ restart margins of the retime 495 ps or more (bench restart, the clean-clone sig
 ![tuning curves](tuning.png)
 
 Per-stage delay of the sixteen band codes against vctrl at tt, drawn by `model/plot_tuning.py` from the
-model bench of the clean-clone sign-off run of commit 71e545c, on the cells before the delay cell's sense inverter, pfet steering followers and pfet legs were changed for the temperature ends (the present line is slower at tt: band_slow 1283 ps against 1234, band_fast 457 against 430, line bench, the sign-off sim run of the present cells in build/pre). The window
+model bench of the clean-clone sign-off run of commit d196cf8, whose cells are the present ones. The window
 comparator's window (0.39 to 0.61 VDD) is dashed; T/N for N = 5 to 8 dotted. lbias is linear from rail to rail (I_u = I_0 + G vctrl, its floor
 ~0.59 of its value at vmid at tt), so each code tunes over the whole range, and over the window by about
 +-9 % of its current: sixteen codes (a fixed leg of 6 units and legs of 1, 2, 4, 9) cover N = 8 to 5 at every corner and at -40 and 125 °C (band bench, band_lock_in_window rows).
@@ -76,7 +75,7 @@ comparator's window (0.39 to 0.61 VDD) is dashed; T/N for N = 5 to 8 dotted. lbi
 ![phase noise](phase_noise.png)
 
 Output phase noise at 800 MHz by source through the loop's transfer, tt, drawn by `model/jitter.py` from
-the model bench of the same run (the cells before that change): 6.31 ps rms from 10 kHz to 100 MHz in all. The bias and lbias sources still
+the model bench of the same run (the present cells): 6.51 ps rms from 10 kHz to 100 MHz in all. The bias and lbias sources still
 dominate (pending lbias-power-noise).
 
 ## Lock transient
@@ -84,12 +83,11 @@ dominate (pending lbias-power-noise).
 ![lock transient](lock_transient.png)
 
 The whole transistor loop at tt from both starts, factor 4 switched to 2.5 at reference cycle 15, drawn by
-`model/plot_lock.py` from bench loop at tt of the clean-clone sign-off run of commit 71e545c (the cells before that
-change). From +0.3
-the true delay error falls from 28.6 % to under 2 % by cycle 8 and to 0.04 % at cycle 15; after the
-switch it peaks at 5.2 % (cycle 17) and is 0.33 % at cycle 45. From -0.3 the run starts on code 11 (the
-band code cannot reach 0.7 T) with its lock point near 0.4 V: 1.31 % at cycle 15; the switch then loads
-N = 5's stored code, the error jumps to 28.5 % and is back under 2 % by cycle 24 (0.06 % at cycle 45).
+`model/plot_lock.py` from bench loop at tt of the clean-clone sign-off run of commit d196cf8 (the present cells). From +0.3
+the true delay error falls from 30.3 % to under 2 % by cycle 9 and to 1.04 % at cycle 15; after the
+switch it peaks at 13.5 % (cycle 17) and is 0.12 % at cycle 45. From -0.3 the run starts on code 12 (the
+band code cannot reach 0.7 T) with its lock point low in vctrl: 1.52 % at cycle 15; the switch then loads
+N = 5's stored code, the error jumps to 32.3 % and is back under 2 % by cycle 25 (0.31 % at cycle 45).
 
 ## Not yet in this datasheet
 

@@ -1805,3 +1805,13 @@ corner of the specification, its temperature and supply set apart), one ngspice 
   bench looked for rd's rise from exactly one period before the clock edge and found the next one, after
   it. Before, the floor's pulse was lost at ff and these held points were skipped. Fix: the sampled rd
   pulse is the last one to rise at or before the clock edge (searched from 1.2 T before it).
+- **Attempt 2 in the clean-clone sign-off run of commit d196cf8** (SIGNOFF OPEN, 46 of 65 spec items):
+  every band row of the temperature ends met (slowest 1101.5 ps at ff -40 C, 1110.1 at ff 125 C, 1138.6 at
+  ff 125 C 1.71 V; fastest 572.4 at ss, 570.0 at ss -40 C; no window point lost; N = 5 inside the window
+  everywhere), and factors_lock, band_search, ld_region_order, line_floor_passes, line_ends_pass and
+  band_vmid_crossed came to pass. What it cost, not mended here: ld_regions_checked fails at all three
+  corners (one flop sample inside its set-up window at each: the check's rule and the flop disagree on
+  an rd edge ~35 ps nearer the clock); switch_lock from +0.3 at ss 2.48 % (1.47 before: the slower line
+  at ss); tap_spacing 35.7 to 181.0 ps (136.3 worst before); band_overlap -3.76 % at ss (8.20); t_b 291
+  ps at ss (221); pullin from 0.6 T at n = 5 5.82 % (4.48). The line's ends still lose the pulse at ff
+  125 C (line_ends_pass_temp).

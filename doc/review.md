@@ -29,7 +29,7 @@ Open items stand in `signoff/pending` with the same figures.
 | second review, case 2 | switch settling outside the window | 32-tick time-out after every switch, hop, then lol | met in the logic bench (timeout_hop, timeout_lol_research); planted fault logic_exits_unmasked fails it |
 | second review, case 3 | blanking only fb leaves up set | pfd: blank holds both flops cleared | met: pfd block bench (tt, ss, ff): no up or dn pulse while blank is high or when it falls; restart bench wrong_pulses 0 |
 | RL-1 loop bench blind to harmonic lock | true delay followed through the line, every meas checked | loop, pullin, period, switchwin, band decks (benches/lib/follow.ctl); fault lockdet_no_force on pullin from 2.2 T on code 1 | in part: the faulted copy settles at 2 T from 2.19 T on code 1 (99.96 %, build/force/f3-n8l2c1, on the cells of that session); in the clean-clone sign-off run of commit 71e545c the clean run from 2.2 T reads 25.47 % at cycle 15 (the weak upper force slews too slowly to cycle 15), so the fault's check is pending |
-| RL-2 lbias can stop the line and the pump | floor I_0; stage < 2 ns at ss at vctrl 0 | line bench (line_floor_passes, longest_stage_ps, icp_v0_ua); band bench (line_ends_pass at the corners and temperature ends); pullin bench | in part: lbias linear from rail to rail with the floor from I_0 alone (RL-9); icp at vctrl 0 11.7 / 10.7 / 13.4 uA, longest stage 1.81 ns at tt; the 45 % pulse is lost at the floor at ss and ff (line_floor_passes pending: the cell's rise-fall skew, RL-10); pull-in: from vctrl = 0 0.40 % (n = 5) and 0.70 % (n = 8), from 0.6 T 4.48 and 3.08 %, from 2.2 T 25.47 % (the clean-clone sign-off run of commit 71e545c; pullin_lock, pullin_beyond_2t pending after three attempts) |
+| RL-2 lbias can stop the line and the pump | floor I_0; stage < 2 ns at ss at vctrl 0 | line bench (line_floor_passes, longest_stage_ps, icp_v0_ua); band bench (line_ends_pass at the corners and temperature ends); pullin bench | in part: lbias linear from rail to rail with the floor from I_0 alone (RL-9); the 45 and 55 % pulses pass the floor at tt, ss and ff (line_floor_passes, line_ends_pass met), lost at ff 125 C (line_ends_pass_temp); icp at vctrl 0 11.8 uA at tt, longest stage 1.89 ns; pull-in from vctrl = 0 0.67 / 0.52 %, from 0.6 T 5.82 / 1.33 %, from 2.2 T 30.83 % (the clean-clone sign-off run of commit d196cf8; pullin_lock, pullin_beyond_2t pending after three attempts) |
 | RL-3 PFD restart after the next refd at N = 5 | restart by the new N, blank from the ref fall | bench `restart` (rows restart_margin, restart_stale, restart_hold, restart_wrong_pulses) | met: restart margin 695 / 495 / 847 ps, stale 829 / 1065 / 648 ps, no wrong pulse (tt / ss / ff, the clean-clone sign-off run of commit 919350a, with the PFD's hold under a force) |
 | RL-4 loop gain 1.5 times the plan | icp mirror and k_N set from the measured K_dl | `benches/unit/line_gain.sp`; model bandwidth rows | met: with the linear law (G/I_u ~0.45/V at vmid) the loop capacitor is 0.88 pF (two MIM W 13 L 13 and the gates on vctrl) and N = 8's k_N leg 1.5 fingers; model bw 9.07 / 9.68 / 9.93 / 9.89 MHz at tt (N = 8 to 5), 5.6 to 6.9 ss, 15.1 to 17.4 ff (the clean-clone sign-off run of commit 71e545c); the block bench's defaults were moved to the new lock points and not rerun |
 | RL-5 bias lines lag vctrl | vn, vp settle within 0.3 T; own row overshoot <= 2 % | `benches/unit/line_bias.sp`; loop bench overshoot_pct (row loop_overshoot) | in part: overshoot before the switch 1.86 / 1.47 % at tt (-0.3 / +0.3), 1.47 % at ss +0.3 (the clean-clone sign-off run of commit 71e545c); the ss -0.3 start is out of reach (3.98 % there, pending loop_overshoot); vn / vp settle 2.08 / 3.66 ns at tt (pending rl5-bias-settle, RL-11); the loop is quiet at lock (lock_quiet 0.059 / 0.075 % tt / ss, period_error met) |
@@ -37,12 +37,12 @@ Open items stand in `signoff/pending` with the same figures.
 | RL-7 bookkeeping and the floating node | defined DC states; pfd listed; README from signoff | pfd half keepers; fbmux tristate nodes held; README results from the sign-off run | in part: pfd in the cell list; the operating point converges without the transient fallback at tt and ss; at ff it still needs it (pending rl7-op-ff); README results from the clean-clone sign-off run |
 | RL-8 stage delay on two minimum steering devices | tap spacing in mismatch; the pulse kept in the line | bench `taps` (tap_spacing; own row taps_pulse_kept, every sample at tt and ss) | open: tap_spacing 21 to 136 ps (55 of 60 samples over 35, the clean-clone sign-off run of commit 71e545c); no sample loses the pulse (taps_pulse_kept met, 0 in all 60); the review's direction for the cell stands in tap_spacing's pending reason |
 | RL-9 lbias flat below and above the window | I_u = I_0 + G vctrl from ~0.2 to ~1.6 V; bounded force charge; no latch | line bench iu_slope_* (own row iu_slope_ends, ends >= half the middle); loop (loop_overshoot, loop_start_low), pullin rows, fault lockdet_no_force | law met: ends' slope over the middle's 0.87 / 0.76 / 0.96 (tt / ss / ff, the clean-clone sign-off run of commit 71e545c), on lbias alone 0.81 to 1.30 at -40 and 125 C (build/lbias/dev); every force on the weak pump (weak = upper OR lower), the hold latch gone; the pump's compliance widened to the law's range (0.15 to 1.64 V at tt). The -0.3 start at ss stays out of reach (0.7606 T on code 15 at the rail: loop_start_low pending); pull-in rows: from vctrl = 0 0.40 % (n = 5) and 0.70 % (n = 8), from 0.6 T 4.48 and 3.08 %, from 2.2 T 25.47 % (the clean-clone sign-off run of commit 71e545c; pullin_lock, pullin_beyond_2t pending after three attempts) |
-| RL-10 rise and fall part at the line's floor | both floors copies of one current at matched drain voltages, or a rise-fall delay loop | line_bias replica ratio; band bench rf_skew_v0_ps, rf_skew_vmid_ps, line_ends_pass (corners and -40 / 125 C); line bench line_floor_passes | in part: vp's reference is a copy of vn's replica, the pfet and nfet replicas agree within 0.7 % from 0 to VDD at every corner and temperature end (build/lbias/lb4-*, dev/FINAL-*); the cell's own skew at the floor (+25 ps tt, -222 ps ss, +381 ps ff, -264 ps at ff 125 C, the clean-clone sign-off run of commit 71e545c) still loses the 45 % pulse at ss and ff (line_floor_passes, line_ends_pass pending); the rise-fall delay loop is not built |
+| RL-10 rise and fall part at the line's floor | both floors copies of one current at matched drain voltages, or a rise-fall delay loop | line_bias replica ratio; band bench rf_skew_v0_ps, rf_skew_vmid_ps, line_ends_pass (corners and -40 / 125 C); line bench line_floor_passes | in part: vp's reference is a copy of vn's replica (replicas within 0.7 %); the cell's pfet legs at 1.43 times the replica and high-VT pfet followers put rise less fall at the floor within -3 to +1 % (block runs, build/probe/r/a7); the floor passes at the three corners, not at ff 125 C (the clean-clone sign-off run of commit d196cf8); the rise-fall delay loop is not built |
 | RL-11 bias lines ring; damping smaller than written | damping as written; replicas' gm; followers cut | `benches/unit/line_bias.sp` (vn_t90_ns, vp_t90_ns, overshoot) | in part: damped (overshoot 1 to 8 %), the damping capacitors W 6 L 4 / W 6 L 3 with true comments; 10 % settling 2.08 / 3.66 ns tt, 2.84 / 5.91 ss, 1.69 / 2.86 ff against 1.5 (pending rl5-bias-settle); the followers were not cut (lbias 2.67 mW at tt, pending lbias-power-noise) |
 | RL-12 tap dummies lighter than flops | every read tap and dummy the same load | line bench spacing_sys_ps (row tap_spacing_systematic), factors_lock | built: one load set of real copies on c0, t1..t8 (a dff clock pin, a minimum inverter, a combiner input, four mux inputs); the line-alone netlist and fb's copy follow. Not met: spacing_sys 8.52 / 1.34 / 16.34 ps; factors_lock met at tt and ss, 2 missed at ff (the clean-clone sign-off run of commit 71e545c) |
 | RL-13 period bench timed an unsettled loop | 15 settle cycles at 10 ps; own row lock_quiet <= 0.3 % | period bench (period_error, lock_quiet) | met: pp_err 1.95 / 1.3 / 1.84 ps, lock_err_max 0.059 / 0.075 / 0.049 % (tt / ss / ff, the clean-clone sign-off run of commit 71e545c); on the cells of commit a0f25c7 at tt 14.73 ps at 25 ps and 4.00 ps at 10 ps (build/loop/period_tt_25p, _10p), 10.7 ps apart (RL-13 asks within 10: the 25 ps step's own edge wander) |
-| RL-14 N = 5 band below vmid | a slower slow end (fixed leg 6, b3 leg 9); every N near vmid at every corner and temperature | model band_search; band bench (band_vmid_cover, band_vmid_crossed, at -40 and 125 C at ss and ff); line bench lock points | in part: band_search met at tt and ss, failed at ff (N = 5's code 0 36 mV below vmid, the clean-clone sign-off run of commit 71e545c); band_overlap now misses at ss (8.2 %: the window spans 13.5 % there); within 30 mV of vmid: 31.1 / 47.3 / 71.1 mV at tt / ss / ff, up to 323.8 mV at ff 125 C (the clean-clone sign-off run of commit 71e545c); a 4-bit band cannot give 30 mV with this law (pending band_vmid_cover, with the analysis) |
-| Band over supply and temperature (issue) | band ends, pulse, N = 5 beyond the corners | band bench rows _temp, _ff_hot_low, band_window_pass, band_lock_in_window | repaired: temperature-flat sense trip (low-VT pfet), high-VT pfet followers, pfet legs 1.43x, nfet replica 1.2 % narrow; all band rows met at -40 / 125 C in build/pre; costs: band_overlap at ss, t_b, ld_regions_checked |
+| RL-14 N = 5 band below vmid | a slower slow end (fixed leg 6, b3 leg 9); every N near vmid at every corner and temperature | model band_search; band bench (band_vmid_cover, band_vmid_crossed, at -40 and 125 C at ss and ff); line bench lock points | in part: band_search met at tt, ss and ff, N = 5 brackets vmid at every corner and temperature end (band_vmid_crossed and _temp met); band_overlap -3.76 % at ss (12.24 tt, 21.77 ff); within 30 mV of vmid: 124.2 / 52.7 / 101.3 mV, up to 171.3 at ff 125 C (the clean-clone sign-off run of commit d196cf8); a 4-bit band cannot give 30 mV with this law (pending band_vmid_cover) |
+| Band over supply and temperature (issue) | band ends, pulse, N = 5 beyond the corners | band bench rows _temp, _ff_hot_low, band_window_pass, band_lock_in_window | met: band ends, pulse and N = 5 in the window at -40 / 125 C and ff 125 C 1.71 V (the clean-clone sign-off run of commit d196cf8); costs: ld_regions_checked, ss +0.3 switch_lock, band_overlap at ss, t_b |
 | Datasheet of an earlier circuit (issue) | the datasheet's figures and plots name their run and circuit | datasheet cites the README's results; captions name commit 71e545c's cells | met: no second copy of the table; captions name their circuit |
 
 ## Departures from the architecture
