@@ -17,7 +17,7 @@
 * codes' ranges overlap at tt (by 12 %); at ss 125 C, where the window spans ~12 % of code 0's delay, they
 * do not (band_overlap, pending). t_b (sense, inv2, output stage and the next cell's input)
 * is the intercept of the line bench's fit tau = A/I + B at N = 8's lock code (tb_ps): ~140 ps at tt and
-* ~290 ps at ss 125 C, where the sense inverter's larger gate and the tap load below weigh most.
+* ~290 ps at ss 125 C, where the sense inverter's gate (2.0 um2) and the tap load below weigh most.
 * Band legs are switched at the cell: nfet legs by b, pfet legs by the cell's own complements bb (minimum
 * inverters), so a band change acts within one stage. Each leg is made of unit fingers with one series switch
 * finger each next to x (y), so the ratios are exact; lbias's replicas carry the same fingers. Units: nfet
@@ -62,9 +62,9 @@ XMdn2 dn1 o3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
 XMdp1 dn in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 XMdp2 dn o3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
 * ---- pfet steering, the mirror image: mp2 (in) and the dump mp2d, high-VT W 1.2 L 0.15: y = |VGS| with the
-* body at vdd, 1.14 V at the floor (vctrl 0, code 0) to 1.55 V at the rail on code 15 (tt, DC). The rising ramp
+* body at vdd, 1.15 V at the floor (vctrl 0, code 0) to 1.57 V at the rail on code 15 (tt, DC). The rising ramp
 * must reach the sense trip (0.91 V at tt) with mp2 still saturated, or o1 drags y (and its charge) up with it
-* and the floor's falling stage delay runs away from its rising one: a regular-VT W 0.6 would sit at 1.06 V
+* and the floor's falling stage delay runs away from its rising one: a regular-VT W 0.6 sits at 1.06 V
 * there. The high VT adds ~0.14 V at low current, and the width keeps y below 1.6 V at full current, so the
 * legs keep their drain voltage at the top ----
 XMp2 o1 in ye vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1.2

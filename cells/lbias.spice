@@ -107,9 +107,9 @@ XM0n dn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=2
 * ---------------- vn ----------------
 * replica: 16 nfet leg units (L 2.01 as the cells' legs, W 0.83 against their 0.84) and 16 switch fingers (always
 * on), gates on vn. The 1.2 % narrower finger runs every cell leg (and XMvp, so the pfet legs too) 1.2 % above the
-* law, so that each N's stored lock point lies 30 mV or more inside the window at tt, ss and ff (without it, N = 6
-* at ss locked its code 6 on vmid itself, and the search's pick between codes 6 and 7 (7's lock point 16 mV
-* inside the window's low edge) was left to the comparator)
+* law, so that each N's stored lock point lies 30 mV or more inside the window at tt, ss and ff: at the law
+* itself N = 6 at ss locks code 6 on vmid, which leaves the search's pick between codes 6 and 7 (7's lock point
+* 16 mV inside the window's low edge) to the comparator
 XMrns dns vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=16
 XMrn xr vn dns vss sky130_fd_pr__nfet_01v8 L=2.01 W=13.28 nf=16
 * XMxr: the replicas' drains meet dn through a copy of the cells' dump follower (mn2d, W 0.42 L 0.15, gate vdd),
